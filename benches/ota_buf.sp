@@ -1,0 +1,90 @@
+accumulator buffer settling and supply current
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+vsupply_trim vddt 0 {vdd}
+ibuffer ib 0 2u
+itrim ibt 0 2u
+
+* ACCUMULATOR NODE
+* Steps of 0.5 V either way from vcm. Each slot lasts 2 us rather than the 868 ns of operation,
+* so that the final value is not taken from a still moving output.
+vstep cm 0 pwl(0 1.5 1u 1.5 1.002u 2.0 3u 2.0 3.002u 1.5 5u 1.5 5.002u 1.0 7u 1.0 7.002u 1.5 9u 1.5)
+rsource cm in 1k
+cnode in 0 3.2p
+
+* BUFFER WITH TRIM DAC AT MID CODE
+x1 vdd 0 ib in out trim ota_buf
+x2 vddt 0 ibt trim hi hi hi hi hi lo lo lo lo lo lo hi hi lo trim_dac
+vhi hi 0 {vdd}
+vlo lo 0 0
+cload out 0 5p
+ccomparator out 0 20f
+
+* ONE PAIR CONDUCTING
+* A second buffer steps between 0.3 and 0.8 V and between 2.2 and 2.7 V, where one input pair is
+* cut off at the slow corner. Its trim node carries the DAC's output capacitance at mid code
+* (19 fF) instead of the DAC, whose current sources lose their headroom outside 1.0 to 2.0 V.
+vsupply_single vdds 0 {vdd}
+ibuffer_single ibs 0 2u
+vstep_single cms 0 pwl(0 0.3 3u 0.3 3.002u 0.8 5u 0.8 5.002u 2.2 7u 2.2 7.002u 2.7 9u 2.7)
+rsource_single cms ins 1k
+cnode_single ins 0 3.2p
+x3 vdds 0 ibs ins outs trims ota_buf
+ctrim_single trims 0 19f
+cload_single outs 0 5p
+ccomparator_single outs 0 20f
+
+.save v(out) v(outs) i(vsupply) i(vsupply_trim)
+.tran 0.5n 9u
+
+.control
+run
+meas tran supply_avg avg i(vsupply) from=0.5u to=0.99u
+meas tran trim_avg avg i(vsupply_trim) from=0.5u to=0.99u
+let supply_ua = -supply_avg*1e6
+let trim_supply_ua = -trim_avg*1e6
+
+* SETTLING
+* Settled means within 50 uV (0.01% of 0.5 V) of the value 1.95 us after the step. The crossing
+* is preset to 1 ms each time, so a measure that finds nothing shows as a huge settling time.
+let starts = vector(4)
+let starts[0] = 1u
+let starts[1] = 3u
+let starts[2] = 5u
+let starts[3] = 7u
+let settle = vector(4)
+let k = 0
+while k < 4
+  let t0 = starts[k]
+  let t1 = t0 + 1.95u
+  meas tran final find v(out) at=$&t1
+  let error = abs(v(out) - final)
+  let last = 1m
+  meas tran last when error=50u cross=last from=$&t0 to=$&t1
+  let settle[k] = (last - t0)*1e9
+  let k = k + 1
+end
+
+let single_starts = vector(2)
+let single_starts[0] = 3u
+let single_starts[1] = 7u
+let single = vector(2)
+let k = 0
+while k < 2
+  let t0 = single_starts[k]
+  let t1 = t0 + 1.95u
+  meas tran final find v(outs) at=$&t1
+  let error = abs(v(outs) - final)
+  let last = 1m
+  meas tran last when error=50u cross=last from=$&t0 to=$&t1
+  let single[k] = (last - t0)*1e9
+  let k = k + 1
+end
+
+let settle_ns = vecmax(settle)
+let settle_one_pair_ns = vecmax(single)
+print settle single
+print supply_ua trim_supply_ua settle_ns settle_one_pair_ns
+.endc
+.end

@@ -1,0 +1,19 @@
+autoscip stopband: 1.92 kHz and 76.8 kHz at 0.5 Vpp each, calibration skipped at a mid code
+
+.include ../spice/capacitors.spice
+.include ../spice/loop.spice
+.include ../spice/polyphase.spice
+.include ../spice/accumulator.spice
+.include ../spice/autoscip.spice
+.include ../tests/cases/stopband_dac.inc
+
+.param cal_skip=1 preset5=1 preset4=0 preset3=0 preset2=0 preset1=0 preset0=0
+.include interpolator.inc
+
+.control
+save v(sync_out) v(vin) v(xdut.xloop.vin_loop) v(vcm) v(vout) i(vdd) i(vddl)
+tran 10n 661u
+wrdata stopband.txt v(sync_out) v(vin) v(xdut.xloop.vin_loop) v(vcm) v(vout) i(vdd) i(vddl)
+rusage cputime
+.endc
+.end

@@ -1,0 +1,204 @@
+import argparse
+import dataclasses
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import design, measure, stimulus
+
+SYNC_THRESHOLD = 0.5     # V, sync is a vddl-level output
+CONTROLLER_POWER = "build/controller/power_uw.txt"   # routed controller at 1.2 V, 13.824 MHz
+DAC_WINDOW = (16, 30)    # ticks after sync in which the bench DAC may move: phi2 and after
+
+
+def corner_supplies():
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
+    except KeyError as missing:
+        raise measure.RecordError(f"{missing.args[0]} is not set, so the supply power has no voltage") from None
+
+
+def record(folder, name):
+    """Input and output samples of a tone run, timed from the sync port alone."""
+    time, (sync, vin_port, vin_loop, vcm, vout, i_vdd, i_vddl) = measure.read_columns(
+        os.path.join(folder, f"{name}.txt"), 7)
+    tick = stimulus.TICK
+    edges, x, y = measure.sample(time, sync, vin_loop, vout, vcm, tick, SYNC_THRESHOLD)
+    _, outside = measure.steps_in_window(time, edges, vin_port, tick, DAC_WINDOW)
+    if len(outside):
+        raise measure.RecordError(f"the DAC moved {len(outside)} times outside ticks {DAC_WINDOW} after sync")
+    periods = len(x)
+    if periods < stimulus.RECORD_PERIODS + stimulus.RESET_PERIODS:
+        raise measure.RecordError(f"only {periods} whole Fs periods in the record")
+    return time, edges, x, y, (i_vdd, i_vddl)
+
+
+def window(x, y):
+    count = stimulus.RECORD_PERIODS
+    return x[-count:], y[-design.L * count:]
+
+
+def tone(folder):
+    time, edges, x, y, (i_vdd, i_vddl) = record(folder, "tone")
+    result = design.design()
+    ideal = design.ideal(x, result.numerator_mod, result.denominator_mod)
+    x_rec, y_rec = window(x, y)
+    figures = measure.tone_figures(x_rec, y_rec, ideal[-len(y_rec):])
+    vdd, vddl = corner_supplies()
+    start = edges[-stimulus.RECORD_PERIODS]
+    stop = start + stimulus.RECORD_PERIODS * 36 * stimulus.TICK
+    power = measure.average_power(time, [(vdd, -i_vdd), (vddl, -i_vddl)], start, stop)
+    result = {
+        "track_error_db": figures["track_error_db"],
+        "gain_error_db": figures["gain_error_db"],
+        "thd_dbc": figures["thd_dbc"],
+        "images_db": figures["image_rejection_db"],
+        "analog_power_uw": power * 1e6,
+        "offset_mv": 1e3 * float(np.mean(y_rec)),
+    }
+    # The controller runs in co-simulation and draws nothing from vddl here, so the power row
+    # needs the routed controller's own figure and gets none without it.
+    try:
+        with open(CONTROLLER_POWER) as handle:
+            result["power_uw"] = power * 1e6 + float(handle.read().split()[0])
+    except (OSError, ValueError, IndexError):
+        print(f"power_uw: no figure, {CONTROLLER_POWER} from the controller flow is missing or unreadable",
+              file=sys.stderr)
+    return result
+
+
+def stopband(folder):
+    _, _, x, y, _ = record(folder, "stopband")
+    x_rec, y_rec = window(x, y)
+    return {"attenuation_db": measure.attenuation_db(x_rec, y_rec)}
+
+
+def calibrate(folder):
+    time, (sync, enable, done, vcm, vout) = measure.read_columns(os.path.join(folder, "calibrate.txt"), 5)
+    _, (*bits,) = measure.read_columns(os.path.join(folder, "calibrate_code.txt"), 6)
+    tick = stimulus.TICK
+    period = 36 * tick
+    edges, _, y = measure.sample(time, sync, vout, vout, vcm, tick, SYNC_THRESHOLD)
+    settle_end = stimulus.RESET_PERIODS + 64
+    search_end = settle_end + 6
+    if len(edges) < search_end + 5:
+        raise measure.RecordError(f"only {len(edges)} Fs periods in the record, {search_end + 5} needed")
+    slots = y.reshape(-1, design.L)
+    before = slots[settle_end - 4:settle_end].mean()
+    after = slots[search_end + 2:search_end + 5].mean()
+    threshold = 0.5 * max(enable.max(), 1e-3)
+    enabled = measure.rising_edges(time, enable, threshold)
+    finished = measure.rising_edges(time, done, threshold)
+    if len(enabled) != 1 or len(finished) != 1:
+        raise measure.RecordError("expected one rising edge of en and one of done")
+    code = sum(int(bit[-1] > threshold) << (5 - index) for index, bit in enumerate(bits))
+    return {
+        "offset_before_mv": 1e3 * before,
+        "offset_after_mv": 1e3 * after,
+        "done_clocks": (finished[0] - enabled[0]) / period,
+        "trim_code": code,
+    }
+
+
+def accumulator(folder):
+    """Output of each phase against the charge its branches sampled from the stepped v2."""
+    time, (sync, ramp, vcm, vout) = measure.read_columns(os.path.join(folder, "accumulator.txt"), 4)
+    tick = stimulus.TICK
+    edges, _, y = measure.sample(time, sync, vout, vout, vcm, tick, SYNC_THRESHOLD)
+    values = stimulus.ramp_values() - stimulus.VCM
+    periods = min(len(edges), len(values))
+    if periods < stimulus.RAMP_PERIODS:
+        raise measure.RecordError(f"only {periods} Fs periods in the record")
+    weights = design.design().weights
+    slots = y[: design.L * periods].reshape(-1, design.L)
+    residues, gains = [], []
+    for phase in range(design.L):
+        charge = weights[f"y{phase}"] * values[1:periods]
+        if phase + 3 <= 4:
+            charge = charge + weights[f"y{phase + 3}"] * values[: periods - 1]
+        output = slots[1:, phase]
+        slope, intercept = np.polyfit(charge, output, 1)
+        residues.append(np.abs(output - (slope * charge + intercept)).max())
+        gains.append(-slope)
+    return {
+        "linearity_error_mv": 1e3 * max(residues),
+        "phase_gain_spread_pct": 100 * (max(gains) - min(gains)) / np.mean(gains),
+        "node_gain": float(np.mean(gains)),
+    }
+
+
+BOLTZMANN = 1.380649e-23
+BAND = 4.8e3
+
+
+def read_total(folder, name):
+    path = os.path.join(folder, f"noise_{name}.txt")
+    try:
+        text = open(path).read()
+    except OSError:
+        raise measure.RecordError(f"{path} is missing") from None
+    try:
+        label, value = text.split("=")
+        if label.strip() != "onoise_total":
+            raise ValueError
+        return float(value)
+    except ValueError:
+        raise measure.RecordError(f"{path}: no onoise_total line") from None
+
+
+def noise(folder):
+    """Output noise in the 4.8 kHz band, an estimate from .noise of the OTAs and kT/C of the array.
+
+    Charge noise of a switched capacitor and the OTAs' sampled noise are white up to Fs/2 (loop)
+    or 3Fs/2 (accumulator and buffer), so a fraction 2*BAND/rate of each falls in the band. The loop
+    terms are referred to the input through the DC charge balance of the two integrators.
+    """
+    kelvin = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
+    kt = BOLTZMANN * kelvin
+    result = design.design()
+    unit = design.UNIT_F
+    loop = {name: value * unit for name, value in dataclasses.asdict(result.loop).items()}
+    g, c, f, a = loop["G"], loop["C"], loop["F"], loop["A"]
+    node = result.node_units * unit
+    # An A charge moves v1 by q/A and v2 by F q/(A C); at the output that is (F/G - sum x) q/A.
+    a_gain = f / g - np.mean([sum(result.weights[n] for n in design.phase_branches(p) if n[0] == "x") for p in range(design.L)])
+    loop_fraction = 2 * BAND / design.FS
+    output_fraction = 2 * BAND / design.FS_OUT
+    terms = {
+        "kTC_loop": loop_fraction * 2 * kt * (g + c + f) / g ** 2,
+        "kTC_A": loop_fraction * 2 * kt * a_gain ** 2 / a,
+        "kTC_node": output_fraction * kt * (1 + 2 * 0.92) / node,
+    }
+    wide = {name: read_total(folder, f"{name}_wide") ** 2 for name in ("int1", "int2", "buf")}
+    band = {name: read_total(folder, f"{name}_band") ** 2 for name in ("int1", "int2", "buf")}
+    int1_gain = (g + c + f) / g
+    terms["ota_int1"] = int1_gain ** 2 * (loop_fraction * wide["int1"] + band["int1"])
+    terms["ota_int2"] = a_gain ** 2 * (loop_fraction * wide["int2"] + band["int2"])
+    terms["ota_buf"] = output_fraction * wide["buf"] + band["buf"]
+    figures = {"output_noise_uvrms": 1e6 * math.sqrt(sum(terms.values()))}
+    figures.update({f"{name}_uvrms": 1e6 * math.sqrt(value) for name, value in terms.items()})
+    return figures
+
+
+BENCHES = {"noise": noise, "tone": tone, "stopband": stopband, "calibrate": calibrate, "accumulator": accumulator}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m autoscip.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](args.folder)
+    except measure.RecordError as error:
+        print(f"{args.bench}: no figure, {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,332 @@
+import argparse
+import dataclasses
+import math
+import sys
+
+import numpy as np
+
+# RATES AND PROTOTYPE
+FS = 384e3
+L = 3
+FS_OUT = L * FS
+EDGE = 4.8e3
+RIPPLE_DB = 0.01
+NOTCH = 201.6e3
+TONE = 1.92e3
+
+# SCALING TARGETS
+FULL_SCALE_PEAK = 0.5    # V about vcm
+V2_SINE_PEAK = 0.60      # lossless integrator, 1.92 kHz full-scale tone
+V1_STEP_PEAK = 0.72      # damped integrator, full-scale step
+
+# CAPACITORS
+UNIT_F = 100e-15
+CMIM_F_PER_M2 = 1.5e-3
+UNIT_SIDE = math.sqrt(UNIT_F / CMIM_F_PER_M2)
+INTEGRATING_UNITS = 10.0     # B and D
+NODE_MIN_UNITS = 32.0
+PARASITIC_UNITS = (1.5, 1.5, 1.5)   # buffer input and switches on the node, per phase
+CITED_TOTAL_UNITS = 88.57
+FRACTION_STEP = 0.05    # units; the fractional part of a capacitor is one smaller cap_cmim
+
+BRANCHES = ("x0", "x1", "x2", "x3", "x4", "y0", "y1", "y2", "y3", "y4")
+DELAYED = ("x3", "x4", "y3", "y4")      # built as even and odd copies
+
+
+def chebyshev_poles(order=2, ripple_db=RIPPLE_DB, edge=EDGE, rate=FS_OUT):
+    """Bilinear z-plane poles of a Chebyshev lowpass whose ripple band ends at edge."""
+    epsilon = math.sqrt(10 ** (ripple_db / 10) - 1)
+    alpha = math.asinh(1 / epsilon) / order
+    angles = np.pi * (2 * np.arange(1, order + 1) - 1) / (2 * order)
+    analog = -math.sinh(alpha) * np.sin(angles) + 1j * math.cosh(alpha) * np.cos(angles)
+    analog *= 2 * rate * math.tan(math.pi * edge / rate)
+    return (1 + analog / (2 * rate)) / (1 - analog / (2 * rate))
+
+
+def prototype(dc_gain=3.0):
+    """H(z) at 3Fs as numerator and denominator in powers of z^-1."""
+    notch = np.exp(2j * math.pi * NOTCH / FS_OUT)
+    numerator = np.convolve(np.poly([notch, notch.conjugate()]).real, [1.0, 1.0])
+    denominator = np.poly(chebyshev_poles()).real
+    numerator *= dc_gain * denominator.sum() / numerator.sum()
+    return numerator, denominator
+
+
+def modified(numerator, denominator, factor=L):
+    """H'(z) = H(z) P(z) / P(z), with P(z) chosen so that the denominator holds only powers of z^-factor."""
+    poles = np.roots(denominator)
+    spread = np.array([1.0])
+    for pole in poles:
+        spread = np.convolve(spread, pole ** np.arange(factor))
+    spread = spread.real
+    denominator_mod = np.convolve(denominator, spread)
+    stray = np.delete(denominator_mod, np.arange(0, len(denominator_mod), factor))
+    if np.abs(stray).max() > 1e-12:
+        raise ValueError("the modified denominator keeps powers that are not multiples of the factor")
+    return np.convolve(numerator, spread), denominator_mod
+
+
+def lfilter(numerator, denominator, signal):
+    """Direct-form IIR filter with zero initial state."""
+    numerator = np.asarray(numerator, float) / denominator[0]
+    denominator = np.asarray(denominator, float) / denominator[0]
+    output = np.zeros(len(signal))
+    for n in range(len(signal)):
+        acc = sum(numerator[k] * signal[n - k] for k in range(len(numerator)) if n - k >= 0)
+        acc -= sum(denominator[k] * output[n - k] for k in range(1, len(denominator)) if n - k >= 0)
+        output[n] = acc
+    return output
+
+
+def zero_stuff(samples, factor=L):
+    stuffed = np.zeros(len(samples) * factor)
+    stuffed[::factor] = samples
+    return stuffed
+
+
+def ideal(samples, numerator_mod, denominator_mod, factor=L):
+    """Output of H'(z) at 3Fs for input samples taken at Fs."""
+    return lfilter(numerator_mod, denominator_mod, zero_stuff(np.asarray(samples, float), factor))
+
+
+# TWO-INTEGRATOR LOOP
+@dataclasses.dataclass
+class Loop:
+    B: float
+    D: float
+    F: float
+    G: float
+    A: float
+    C: float
+
+    def total(self):
+        return self.B + self.D + self.F + self.G + self.A + self.C
+
+
+def loop_states(loop, samples):
+    """Integrator outputs about vcm: v1[n] after the first phase, v2[n] after the second."""
+    v1 = np.zeros(len(samples))
+    v2 = np.zeros(len(samples))
+    old1 = old2 = 0.0
+    for n, x in enumerate(samples):
+        old1 = (loop.B * old1 - loop.G * x - loop.C * old2) / (loop.B + loop.F)
+        old2 = old2 + loop.A / loop.D * old1
+        v1[n], v2[n] = old1, old2
+    return v1, v2
+
+
+def normalised_states(denominator_mod, samples):
+    """w = x / D'(z^3) and its first difference, the integrator outputs for unit scale."""
+    w = lfilter([1.0], denominator_mod[::L], samples)
+    return w - np.concatenate([[0.0], w[:-1]]), w
+
+
+def scale(denominator_mod, rate=FS, tone=TONE):
+    """Integrator scale factors g1 and g2 from the swing targets."""
+    n = np.arange(int(round(40 * rate / tone)))
+    sine = FULL_SCALE_PEAK * np.sin(2 * np.pi * tone / rate * n)
+    _, w = normalised_states(denominator_mod, sine)
+    g2 = V2_SINE_PEAK / np.abs(w[len(w) // 2:]).max()
+    half = len(n) // 2
+    step = np.where(n < half, -FULL_SCALE_PEAK, FULL_SCALE_PEAK)
+    dw, _ = normalised_states(denominator_mod, step)
+    g1 = V1_STEP_PEAK / np.abs(dw[half - 2:]).max()
+    return g1, g2
+
+
+def loop_caps(denominator_mod, g1, g2, integrating=INTEGRATING_UNITS):
+    r6 = denominator_mod[2 * L]
+    dc = denominator_mod.sum()
+    B = D = integrating
+    F = B * (1 / r6 - 1)
+    G = g1 * (B + F)
+    A = g2 * D / g1
+    C = dc * D * (B + F) / A
+    return Loop(B, D, F, G, A, C)
+
+
+# POLYPHASE BRANCHES
+def branches(numerator_mod, g1, g2):
+    """Branch weights as signed fractions of the node capacitance.
+
+    x0..x2 sample v1[n], x3 and x4 v1[n-1], y0..y2 v2[n-1], y3 and y4 v2[n-2].
+    Every branch inverts, and the integrators invert too.
+    """
+    a = np.asarray(numerator_mod, float)
+    if len(a) != 2 * L + 2:
+        raise ValueError("the branch equations are written for a numerator of order 2L+1")
+    u = np.array([a[0], a[1], a[2], a[2] - a[0], a[2] - a[1]])
+    v = np.array([a[3] + u[0] - u[3], a[4] + u[1] - u[4], a[5] + u[2], a[6] + u[3], a[7] + u[4]])
+    return dict(zip(BRANCHES, np.concatenate([u / g1, v / g2])))
+
+
+def phase_branches(phase):
+    return [f"x{phase}", f"y{phase}"] + ([f"x{phase + 3}", f"y{phase + 3}"] if phase + 3 <= 4 else [])
+
+
+def phase_sums(weights):
+    return [sum(abs(weights[name]) for name in phase_branches(phase)) for phase in range(L)]
+
+
+def dc_weights(weights):
+    """Output offset per volt of v1 and of v2 offset, for each output phase."""
+    v1 = [sum(weights[name] for name in phase_branches(phase) if name[0] == "x") for phase in range(L)]
+    v2 = [sum(weights[name] for name in phase_branches(phase) if name[0] == "y") for phase in range(L)]
+    return v1, v2
+
+
+def interpolate(loop, weights, samples, node_share=None):
+    """Output samples at 3Fs of the charge-sharing accumulator, in the loop's own timing."""
+    v1, v2 = loop_states(loop, samples)
+    held1 = np.concatenate([[0.0], v1[:-1]])
+    held2 = np.concatenate([[0.0], v2[:-1]])
+    older2 = np.concatenate([[0.0, 0.0], v2[:-2]])
+    share = node_share or [1.0] * L
+    output = np.zeros(len(samples) * L)
+    for phase in range(L):
+        total = -weights[f"x{phase}"] * v1 - weights[f"y{phase}"] * held2
+        if phase + 3 <= 4:
+            total -= weights[f"x{phase + 3}"] * held1 + weights[f"y{phase + 3}"] * older2
+        output[phase::L] = total * share[phase]
+    return output
+
+
+# ARRAY
+@dataclasses.dataclass
+class Design:
+    numerator: np.ndarray
+    denominator: np.ndarray
+    numerator_mod: np.ndarray
+    denominator_mod: np.ndarray
+    g1: float
+    g2: float
+    loop: Loop
+    weights: dict
+    node_units: float
+    pads: list
+    parasitic: tuple
+
+    def branch_units(self):
+        return {name: abs(value) * self.node_units for name, value in self.weights.items()}
+
+    def total_units(self):
+        units = self.branch_units()
+        built = sum(units[name] * (2 if name in DELAYED else 1) for name in units)
+        return self.loop.total() + built + sum(self.pads)
+
+
+def design(dc_gain=3.0, node_units=NODE_MIN_UNITS, parasitic=PARASITIC_UNITS):
+    numerator, denominator = prototype(dc_gain)
+    numerator_mod, denominator_mod = modified(numerator, denominator)
+    g1, g2 = scale(denominator_mod)
+    loop = loop_caps(denominator_mod, g1, g2)
+    weights = branches(numerator_mod, g1, g2)
+    sums = phase_sums(weights)
+    node_units = max(node_units, max(s + p for s, p in zip(sums, parasitic)))
+    pads = [node_units * (1 - s) - p for s, p in zip(sums, parasitic)]
+    if min(pads) < 0:
+        raise ValueError("a phase needs more than the node capacitance")
+    return Design(numerator, denominator, numerator_mod, denominator_mod, g1, g2, loop, weights, node_units, pads, parasitic)
+
+
+def round_units(value, step=FRACTION_STEP):
+    return round(value / step) * step
+
+
+def rounded(result):
+    """The same design with every capacitor rounded to whole units plus a fraction in FRACTION_STEP."""
+    loop = Loop(**{name: round_units(value) for name, value in dataclasses.asdict(result.loop).items()})
+    units = {name: round_units(value) for name, value in result.branch_units().items()}
+    pads = [round_units(pad) for pad in result.pads]
+    nodes = [sum(units[name] for name in phase_branches(phase)) + par + pad
+             for phase, (par, pad) in enumerate(zip(result.parasitic, pads))]
+    weights = {name: value / result.node_units for name, value in units.items()}
+    shares = [result.node_units / node for node in nodes]
+    return loop, weights, shares
+
+
+def swings(loop, rate=FS, tone=TONE):
+    """Peak integrator excursions about vcm for a full-scale sine and a full-scale step."""
+    n = np.arange(int(round(40 * rate / tone)))
+    sine = FULL_SCALE_PEAK * np.sin(2 * np.pi * tone / rate * n)
+    v1, v2 = loop_states(loop, sine)
+    half = len(n) // 2
+    step = np.where(n < half, -FULL_SCALE_PEAK, FULL_SCALE_PEAK)
+    s1, s2 = loop_states(loop, step)
+    settled = slice(len(n) // 2, None)
+    return {
+        "sine_v1": np.abs(v1[settled]).max(), "sine_v2": np.abs(v2[settled]).max(),
+        "step_v1": np.abs(s1[half - 2:]).max(), "step_v2": np.abs(s2[half - 2:]).max(),
+    }
+
+
+def spread(result):
+    units = [value for value in dataclasses.asdict(result.loop).values()]
+    units += list(result.branch_units().values())
+    return max(units) / min(units)
+
+
+def tone_response(loop, weights, shares, rate=FS, tone=TONE, periods=3):
+    """Complex gain at the tone of the built interpolator and of H'(z), and the worst image."""
+    count = int(round(rate / tone))
+    n = np.arange(periods * count)
+    samples = FULL_SCALE_PEAK * np.sin(2 * np.pi * tone / rate * n)
+    output = interpolate(loop, weights, samples, shares)[-L * count:]
+    spectrum = np.fft.rfft(output) / (L * count / 2)
+    image = max(abs(spectrum[count - 1]), abs(spectrum[count + 1]))
+    return abs(spectrum[1]), image
+
+
+def spice_params(result):
+    """.param lines of every capacitor in units, for the hand-written netlists."""
+    lines = [
+        "* Generated by python -m autoscip.design --spice; edit the design code, not this file.",
+        f".param cap_side={UNIT_SIDE * 1e6:.6f}u",
+    ]
+    values = {f"c_{name.lower()}": round_units(value) for name, value in dataclasses.asdict(result.loop).items()}
+    values.update({f"c_{name}": round_units(units) for name, units in result.branch_units().items()})
+    values.update({f"c_pad{phase}": round_units(pad) for phase, pad in enumerate(result.pads)})
+    lines += [f".param {name}={value:.2f}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def report(result, cited):
+    a = result.numerator_mod
+    lines = [
+        "H(z) numerator   " + " ".join(f"{c:+.6f}" for c in result.numerator),
+        "H(z) denominator " + " ".join(f"{c:+.6f}" for c in result.denominator),
+        "H'(z) numerator x1e3 " + " ".join(f"{c * 1e3:.3f}" for c in a),
+        "H'(z) denominator    " + " ".join(f"{c:+.6f}" for c in result.denominator_mod[::L]),
+        f"scale g1 {result.g1:.5f}  g2 {result.g2:.5f}",
+        "loop units " + " ".join(f"{k} {v:.3f}" for k, v in dataclasses.asdict(result.loop).items()),
+        "branches (fraction of node) " + " ".join(f"{k} {v:+.5f}" for k, v in result.weights.items()),
+        "phase sums " + " ".join(f"{s:.4f}" for s in phase_sums(result.weights)),
+        f"node {result.node_units:.2f} units, pads " + " ".join(f"{p:.3f}" for p in result.pads),
+        f"total {result.total_units():.2f} units; at the cited gain 2/3 {cited.total_units():.2f} units; cited {CITED_TOTAL_UNITS}",
+        f"spread {spread(result):.1f}; at the cited gain {spread(cited):.1f}",
+    ]
+    peaks = swings(result.loop)
+    lines.append("integrator peaks about vcm (V): " + " ".join(f"{k} {v:.3f}" for k, v in peaks.items()))
+    loop, weights, shares = rounded(result)
+    ideal_gain, _ = tone_response(result.loop, result.weights, None)
+    gain, image = tone_response(loop, weights, shares)
+    lines.append(f"rounded to {FRACTION_STEP} units: 1.92 kHz gain error {20 * math.log10(gain / ideal_gain):+.4f} dB, "
+                 f"images {20 * math.log10(gain / image):.1f} dB below the tone")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m autoscip.design")
+    parser.add_argument("--spice", help="write the capacitor parameters to this file")
+    args = parser.parse_args(argv)
+    result = design()
+    if args.spice:
+        with open(args.spice, "w") as handle:
+            handle.write(spice_params(result))
+    else:
+        print(report(result, design(dc_gain=2.0)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

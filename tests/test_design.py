@@ -1,0 +1,115 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from autoscip import design
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# Coefficients printed in "Novel second-order switched-capacitor interpolator", eqns 1 and 2.
+PRINTED_K = 0.0062
+PRINTED_ZEROS = [1.0, -0.9074, 1.0]
+PRINTED_POLES = [1.0, -1.8835, 0.8902]
+PRINTED_NUMERATOR_MOD = [6.165e-3, 12.183e-3, 18.028e-3, 19.094e-3, 18.971e-3, 17.792e-3, 10.789e-3, 4.886e-3]
+# The printed denominator reads 1 - 0.7055 z^-3 + 1.6515 z^-6; its two terms are swapped.
+PRINTED_DENOMINATOR_MOD = [1.0, -1.6515, 0.7055]
+
+
+def shape(numerator):
+    numerator = np.asarray(numerator, float)
+    return numerator / numerator.sum()
+
+
+def test_modification_of_the_printed_prototype_gives_the_printed_numerator():
+    numerator = PRINTED_K * np.convolve(PRINTED_ZEROS, [1.0, 1.0])
+    numerator_mod, denominator_mod = design.modified(numerator, np.array(PRINTED_POLES))
+    # k is printed to two figures, so compare shapes; the numerator is printed to 5e-4 of 1e-3.
+    assert np.allclose(shape(numerator_mod), shape(PRINTED_NUMERATOR_MOD), atol=2e-5)
+    assert np.allclose(denominator_mod[1::3], 0.0, atol=1e-12)
+    assert np.allclose(denominator_mod[2::3], 0.0, atol=1e-12)
+    # The printed z^-3 term is 3e-4 away from what its own prototype gives.
+    assert np.allclose(denominator_mod[::3], PRINTED_DENOMINATOR_MOD, atol=4e-4)
+    swapped = [1.0, -PRINTED_DENOMINATOR_MOD[2], PRINTED_DENOMINATOR_MOD[1]]
+    assert not np.allclose(denominator_mod[::3], swapped, atol=0.1)
+
+
+def test_prototype_from_poles_and_zeros_is_near_the_printed_one():
+    numerator, denominator = design.prototype(dc_gain=2.0)
+    assert np.allclose(denominator, PRINTED_POLES, atol=4e-4)
+    zeros = numerator / numerator[0]
+    assert np.allclose(np.convolve(PRINTED_ZEROS, [1, 1]), zeros, atol=1e-3)
+    assert numerator[0] == pytest.approx(PRINTED_K, rel=0.01)
+
+
+def test_printed_prototype_is_a_slightly_lower_edge(monkeypatch):
+    # Within the printed rounding, eqn 1 is the same design with its edge at 4.788 kHz and its
+    # notch at 201.66 kHz, 0.25% and 0.03% away from the nominal values derived here.
+    monkeypatch.setattr(design, "NOTCH", 201.66e3)
+    poles = design.chebyshev_poles(edge=4.788e3)
+    assert np.allclose(np.poly(poles).real, PRINTED_POLES, atol=5e-5)
+    notch = np.exp(2j * math.pi * design.NOTCH / design.FS_OUT)
+    assert np.allclose(np.poly([notch, notch.conjugate()]).real, PRINTED_ZEROS, atol=5e-5)
+
+
+def test_interpolator_dc_gain_is_one_and_the_cited_gain_is_two_thirds():
+    for dc_gain, expected in ((3.0, 1.0), (2.0, 2.0 / 3.0)):
+        result = design.design(dc_gain=dc_gain)
+        n_mod, d_mod = result.numerator_mod, result.denominator_mod
+        assert n_mod.sum() / d_mod.sum() == pytest.approx(expected * design.L, rel=1e-12)
+        steady = design.ideal(np.ones(400), n_mod, d_mod)[-design.L:]
+        # The phases differ by the DC image at Fs, which H'(z) only attenuates.
+        assert steady.mean() == pytest.approx(expected, rel=1e-9)
+        assert np.ptp(steady) < 0.01 * expected
+
+
+def test_loop_and_branches_realise_the_modified_transfer_function():
+    result = design.design()
+    rng = np.random.default_rng(1)
+    samples = rng.uniform(-0.5, 0.5, 300)
+    built = design.interpolate(result.loop, result.weights, samples)
+    ideal = design.ideal(samples, result.numerator_mod, result.denominator_mod)
+    assert np.max(np.abs(built - ideal)) < 1e-12
+
+
+def test_every_phase_has_the_same_node_and_dc_weight():
+    result = design.design()
+    sums = design.phase_sums(result.weights)
+    nodes = [result.node_units * s + par + pad for s, par, pad in zip(sums, result.parasitic, result.pads)]
+    assert np.allclose(nodes, result.node_units)
+    assert result.node_units >= design.NODE_MIN_UNITS
+    assert min(result.pads) > 0
+    v1, v2 = design.dc_weights(result.weights)
+    assert np.ptp(v1) < 1e-12
+    # The v2 weights follow from H'(z) alone and differ by 0.6%.
+    assert np.ptp(v2) < 0.01 * max(v2)
+
+
+def test_swing_targets_hold():
+    peaks = design.swings(design.design().loop)
+    assert peaks["sine_v2"] == pytest.approx(design.V2_SINE_PEAK, rel=0.02)
+    assert peaks["step_v1"] == pytest.approx(design.V1_STEP_PEAK, rel=0.02)
+    assert max(peaks.values()) < 0.75
+
+
+def test_rounded_array_keeps_gain_and_images():
+    result = design.design()
+    loop, weights, shares = design.rounded(result)
+    exact, _ = design.tone_response(result.loop, result.weights, None)
+    gain, image = design.tone_response(loop, weights, shares)
+    assert abs(20 * math.log10(gain / exact)) < 0.1
+    assert 20 * math.log10(gain / image) > 45
+
+
+def test_committed_capacitor_file_is_what_the_generator_writes():
+    committed = (ROOT / "spice" / "capacitors.spice").read_text()
+    assert committed == design.spice_params(design.design())
+    assert committed.splitlines()[0].startswith("* Generated by")
+
+
+def test_committed_dac_staircases_are_what_the_generator_writes():
+    from autoscip import stimulus
+    for name in [*stimulus.TONES, "ramp"]:
+        committed = (ROOT / "tests" / "cases" / f"{name}_dac.inc").read_text()
+        assert committed == stimulus.deck_lines(name)

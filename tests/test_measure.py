@@ -1,0 +1,185 @@
+import math
+
+import numpy as np
+import pytest
+
+from autoscip import design, measure
+
+N_IN = 200
+N_OUT = measure.OUTPUT_RECORD
+
+
+def tone_input(amplitude=0.5, bins=(1,), amplitudes=None):
+    n = np.arange(N_IN)
+    amplitudes = amplitudes or [amplitude] * len(bins)
+    return sum(a * np.sin(2 * np.pi * b * n / N_IN + 0.3) for a, b in zip(amplitudes, bins))
+
+
+def ideal_output(x):
+    result = design.design()
+    # Three periods, so the last one is settled.
+    stuffed = design.ideal(np.tile(x, 3), result.numerator_mod, result.denominator_mod)
+    return stuffed[-N_OUT:]
+
+
+def cosine(bin_index, amplitude, phase=0.0):
+    k = np.arange(N_OUT)
+    return amplitude * np.cos(2 * np.pi * bin_index * k / N_OUT + phase)
+
+
+@pytest.fixture(scope="module")
+def clean():
+    x = tone_input()
+    return x, ideal_output(x)
+
+
+def test_ideal_record_tracks_itself(clean):
+    x, ideal = clean
+    figures = measure.tone_figures(x, ideal, ideal)
+    assert figures["gain_error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["track_error_db"] < -200
+
+
+def test_gain_error_catches_a_factor(clean):
+    x, ideal = clean
+    assert measure.tone_figures(x, 1.05 * ideal, ideal)["gain_error_db"] == pytest.approx(20 * math.log10(1.05), abs=1e-9)
+    assert measure.tone_figures(x, 2 * ideal, ideal)["gain_error_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert measure.tone_figures(x, 0.5 * ideal, ideal)["gain_error_db"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_track_error_catches_sign_and_offset_is_removed(clean):
+    x, ideal = clean
+    # An inverted output has the same gain and twice the tone as its error.
+    inverted = measure.tone_figures(x, -ideal, ideal)
+    assert inverted["gain_error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert inverted["track_error_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    shifted = measure.tone_figures(x, ideal + 0.02, ideal)
+    assert shifted["track_error_db"] < -200
+
+
+def test_track_error_of_a_known_residue(clean):
+    x, ideal = clean
+    tone_rms = abs(measure.spectrum(ideal, N_OUT)[1]) / math.sqrt(2)
+    residue = cosine(57, 0.01)
+    expected = 20 * math.log10(0.01 / math.sqrt(2) / tone_rms)
+    assert measure.tone_figures(x, ideal + residue, ideal)["track_error_db"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_swapped_output_phases_are_caught(clean):
+    x, ideal = clean
+    swapped = ideal.copy()
+    swapped[0::3], swapped[1::3] = ideal[1::3], ideal[0::3]
+    figures = measure.tone_figures(x, swapped, ideal)
+    clean_figures = measure.tone_figures(x, ideal, ideal)
+    # Neighbouring samples of a slow tone are close, so a swap costs about 41 dB of track error
+    # and 12 dB of image rejection.
+    assert -45 < figures["track_error_db"] < -38
+    assert figures["image_rejection_db"] < clean_figures["image_rejection_db"] - 10
+
+
+def test_thd_sums_harmonics_two_to_ten(clean):
+    x, ideal = clean
+    tone = abs(measure.spectrum(ideal, N_OUT)[1])
+    distorted = ideal + cosine(2, tone * 10 ** (-50 / 20)) + cosine(3, tone * 10 ** (-60 / 20), 1.0)
+    expected = 10 * math.log10(10 ** -5 + 10 ** -6)
+    assert measure.tone_figures(x, distorted, ideal)["thd_dbc"] == pytest.approx(expected, abs=0.01)
+    # The eleventh harmonic is not counted, the tenth is.
+    eleventh = ideal + cosine(2, tone * 1e-3) + cosine(11, tone * 0.1)
+    tenth = ideal + cosine(2, tone * 1e-3) + cosine(10, tone * 0.1)
+    assert measure.tone_figures(x, eleventh, ideal)["thd_dbc"] < -55
+    assert measure.tone_figures(x, tenth, ideal)["thd_dbc"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_image_pair_leaves_thd_and_the_worst_image_is_taken_in_both_orders(clean):
+    x, _ = clean
+    tone = 0.5
+    pure = cosine(1, tone)
+    harmonic = cosine(3, tone * 10 ** (-65 / 20))
+    base = measure.tone_figures(x, pure + harmonic, pure)
+    for low, high in ((-45, -55), (-55, -45)):
+        planted = pure + harmonic + cosine(199, tone * 10 ** (low / 20)) + cosine(201, tone * 10 ** (high / 20))
+        figures = measure.tone_figures(x, planted, pure)
+        assert figures["thd_dbc"] == pytest.approx(base["thd_dbc"], abs=1e-6)
+        assert figures["image_rejection_db"] == pytest.approx(45.0, abs=0.05)
+
+
+def test_attenuation_of_a_second_tone():
+    x = tone_input(bins=(1, 40), amplitudes=[0.25, 0.25])
+    k = np.arange(N_OUT)
+    y = 0.25 * np.sin(2 * np.pi * k / N_OUT + 0.3) + 0.25 * 10 ** (-30 / 20) * np.sin(2 * np.pi * 40 * k / N_OUT)
+    assert measure.attenuation_db(x, y) == pytest.approx(30.0, abs=0.01)
+    # A louder input tone means more attenuation for the same output.
+    louder = tone_input(bins=(1, 40), amplitudes=[0.25, 0.5])
+    assert measure.attenuation_db(louder, y) == pytest.approx(30.0 + 6.0206, abs=0.01)
+    assert measure.attenuation_db(x, 2 * y) == pytest.approx(30.0, abs=0.01)
+
+
+def test_bad_records_fail_with_no_figure(clean, tmp_path):
+    x, ideal = clean
+    with pytest.raises(measure.RecordError, match="599 samples"):
+        measure.tone_figures(x, ideal[:-1], ideal)
+    with pytest.raises(measure.RecordError, match="empty"):
+        measure.tone_figures(x, np.array([]), ideal)
+    n = np.arange(N_IN)
+    with pytest.raises(measure.RecordError, match="not coherent"):
+        measure.tone_figures(0.5 * np.sin(2 * np.pi * 1.5 * n / N_IN), ideal, ideal)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1e-9 0.1 1e-9 0.2\n2e-9 abc 2e-9 0.3\n")
+    with pytest.raises(measure.RecordError, match="non-numeric"):
+        measure.read_columns(garbled, 2)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(measure.RecordError, match="empty"):
+        measure.read_columns(empty, 2)
+    short = tmp_path / "short.txt"
+    short.write_text("1e-9 0.1 1e-9\n")
+    with pytest.raises(measure.RecordError, match="columns"):
+        measure.read_columns(short, 2)
+    with pytest.raises(measure.RecordError):
+        measure.read_columns(tmp_path / "missing.txt", 2)
+
+
+def synthetic_run(periods=6, tick=72.338e-9, step=1e-9):
+    """sync high in ticks 0 to 12, vin a staircase that moves at tick 20, vout a ramp in time."""
+    time = np.arange(0, periods * 36 * tick, step)
+    ticks = time / tick
+    sync = np.where((ticks % 36) < 13.0, 1.2, 0.0)
+    period = np.floor((ticks - 20) / 36)
+    vin = 1.5 + 0.01 * (period + 1)
+    vout = 1.5 + time * 1e3
+    vcm = np.full_like(time, 1.5)
+    return time, sync, vin, vout, vcm, tick
+
+
+def test_sampling_follows_the_rising_edge_of_sync():
+    time, sync, vin, vout, vcm, tick = synthetic_run()
+    edges, x, y = measure.sample(time, sync, vin, vout, vcm, tick, 0.6)
+    assert np.allclose(np.diff(edges), 36 * tick, rtol=1e-3)
+    # The record starts with sync high, so the first edge is that of period 1. Each period's
+    # input is the value that the DAC set at tick 20 of the period before.
+    assert edges[0] == pytest.approx(36 * tick, rel=1e-3)
+    assert np.allclose(x, 0.01 * (np.arange(len(x)) + 1), atol=1e-9)
+    expected = [(e + (end - 0.05) * tick) * 1e3 for e in edges[: len(y) // 3] for end in measure.SLOT_END_TICKS]
+    assert np.allclose(y, expected, atol=1e-6)
+    # Sampled on the falling edge the output would move by a tick.
+    _, _, y_falling = measure.sample(time, 1.2 - sync, vin, vout, vcm, tick, 0.6)
+    assert not np.allclose(y_falling[: len(y)], y[: len(y_falling)], atol=1e-6)
+
+
+def test_dac_steps_are_found_in_their_window():
+    time, sync, vin, vout, vcm, tick = synthetic_run()
+    edges = measure.rising_edges(time, sync, 0.6)
+    moves, outside = measure.steps_in_window(time, edges, vin, tick, (16, 22))
+    assert len(moves) == len(edges) - 1 and len(outside) == 0
+    late = 1.5 + 0.01 * np.floor((time / tick - 30) / 36)
+    _, outside = measure.steps_in_window(time, edges, late, tick, (16, 22))
+    assert len(outside) == len(edges) - 1
+
+
+def test_average_power():
+    time = np.linspace(0, 1e-6, 101)
+    current = np.where(time < 0.5e-6, 1e-4, 3e-4)
+    power = measure.average_power(time, [(3.3, current), (1.2, np.full_like(time, 1e-6))], 0.0, 1e-6)
+    assert power == pytest.approx(3.3 * 2e-4 + 1.2e-6, rel=0.01)
+    with pytest.raises(measure.RecordError):
+        measure.average_power(time, [(3.3, current)], 0.0, 2e-6)
