@@ -8,8 +8,6 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u {vddl})
 vss vss 0 0
 ibias vdd ibias pwl(0 0 1u 10u)
-* Pad and wiring of the reference input. Without it the solver stalls on this node at slow.
-cibias ibias 0 2p
 vref_cm vcm_source 0 pwl(0 0 1u 1.5)
 rvcm vcm_source vcm 100
 rdac dac vin 1k

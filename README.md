@@ -42,7 +42,7 @@ Every figure below is from a schematic (xschem leaf cells with junction areas an
 | noise_stretch (.noise estimate) | at most 100 uVrms | 129 | 115 | 149 | noise |
 | images, model_agreement | | no model yet | | | model |
 
-The calibrate runs at tt were five fixed-seed mismatch samples. One of them (sample 2) printed "time reversal in Icarus Shim VPI" from ngspice's co-simulation and is void, although its record gives -0.13 mV after calibration. The tone run at tt is recorded in the speed section when it has finished. The rows that no run has met stand in signoff/pending with their reasons.
+The calibrate runs at tt were five fixed-seed mismatch samples, simulated with reltol 1e-3 before the configuration went back to 1e-4 (see Speed). One of them (sample 2) printed "time reversal in Icarus Shim VPI" from ngspice's co-simulation and is void, although its record gives -0.13 mV after calibration. The tone run at tt is recorded in the speed section when it has finished. The rows that no run has met stand in signoff/pending with their reasons.
 
 The power row needs the routed controller's power at 1.2 V and 13.824 MHz. In the tone bench the controller runs in co-simulation and draws nothing, so the bench prints `analog_power_uw` and gives `power_uw` only when the controller flow has written `build/controller/power_uw.txt`. That flow does not exist yet.
 
@@ -104,8 +104,8 @@ CPU seconds for one run of each bench at tt, from `signoff sim` on this machine 
 | level_shift | 29 s |
 | ota_buf | 41 s |
 | ota_int | 56 s |
-| calibrate | about 32 min (five samples in 33 min of wall time) |
-| tone, stopband | about 105 min, estimated from 25 s per Fs period in a 12 us run |
+| calibrate | about 32 min with reltol 1e-3 (five samples in 33 min of wall time); about twice that with reltol 1e-4 |
+| tone, stopband | about 3 hours with reltol 1e-4, estimated from 45 s per Fs period in a 12 us run (about 105 min with reltol 1e-3) |
 | accumulator | not measured at tt |
 
-The tone run is far over its 15-minute budget. At slow one tone run stopped at 56 us after 20.2 CPU minutes, which puts a whole run at about 4 hours. The cuts made so far, and those still to make, are in `doc/notes/simulation-speed.md`. A whole `make test` therefore takes hours, not the 30 minutes aimed at.
+The tone run is far over its 15-minute budget. With reltol 1e-3 the slow corner stopped with 'timestep too small', so the configuration went back to reltol 1e-4. The cuts made so far, and those still to make, are in `doc/notes/simulation-speed.md`. A whole `make test` therefore takes hours, not the 30 minutes aimed at.
