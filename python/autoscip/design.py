@@ -25,7 +25,9 @@ CMIM_F_PER_M2 = 1.5e-3
 UNIT_SIDE = math.sqrt(UNIT_F / CMIM_F_PER_M2)
 INTEGRATING_UNITS = 10.0     # B and D
 NODE_MIN_UNITS = 32.0
-PARASITIC_UNITS = (1.5, 1.5, 1.5)   # buffer input and switches on the node, per phase
+# Buffer input and switches on the node, per phase, from the node gain that the accumulator bench
+# measured at slow with 1.5 units assumed (1.023, 1.024, 1.033). Bus 2 carries no copy switches.
+PARASITIC_UNITS = (0.77, 0.77, 0.47)
 CITED_TOTAL_UNITS = 88.57
 FRACTION_STEP = 0.05    # units; the fractional part of a capacitor is one smaller cap_cmim
 

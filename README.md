@@ -25,14 +25,14 @@ Every figure below is from a schematic (xschem leaf cells with junction areas an
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_tt, function (track error) | at most -30 dB | see below | not measured | not measured | tone |
-| gain_1k92 | within 0.2 dB | see below | not measured | not measured | tone |
-| thd | at most -60 dBc | see below | not measured | not measured | tone |
+| function_tt, function (track error) | at most -30 dB | -27.9 dB (void, see below) | not measured | not measured | tone |
+| gain_1k92 | within 0.2 dB | +0.34 dB (void) | not measured | not measured | tone |
+| thd | at most -60 dBc | -54.1 dBc (void) | not measured | not measured | tone |
 | attenuation_76k8 | at least 25 dB | not measured | not measured | not measured | stopband |
-| offset_calibrated | within 2 mV | -1.34 to -0.13 mV (4 of 5 samples) | not measured | not measured | calibrate, 5 mismatch samples |
-| offset_uncalibrated (printed) | none | -25.4 to -2.8 mV | not measured | not measured | calibrate |
-| calibration_time | at most 128 Fs clocks | 72.0 | not measured | not measured | calibrate |
-| power | at most 650 uW | no figure, see below | | | tone |
+| offset_calibrated | within 2 mV | -1.34 to -0.13 mV (4 of 5 samples) | stopped | stopped | calibrate, 5 mismatch samples |
+| offset_uncalibrated (printed) | none | -25.4 to -2.8 mV | stopped | stopped | calibrate |
+| calibration_time | at most 128 Fs clocks | 72.0 | stopped | stopped | calibrate |
+| power | at most 650 uW | no figure (analog part 451 uW, void) | | | tone |
 | stability_integrator1 | at least 60 deg | 77.8 | 84.1 | 70.8 | stability |
 | stability_integrator2 | at least 60 deg | 74.3 | 82.3 | 65.0 | stability |
 | stability_buffer | at least 60 deg | 79.1 | 88.5 | 66.7 | stability |
@@ -41,8 +41,13 @@ Every figure below is from a schematic (xschem leaf cells with junction areas an
 | trim_span | at least 40 mV | 47.2 | 51.2 | 43.5 | trim |
 | noise_stretch (.noise estimate) | at most 100 uVrms | 129 | 115 | 149 | noise |
 | images, model_agreement | | no model yet | | | model |
+| accumulator linearity (no row) | | 2.94 mV, node gain 0.998 | 2.55 mV, node gain 0.999 | not run | accumulator, corrected pads |
 
-The calibrate runs at tt were five fixed-seed mismatch samples, simulated with reltol 1e-3 before the configuration went back to 1e-4 (see Speed). One of them (sample 2) printed "time reversal in Icarus Shim VPI" from ngspice's co-simulation and is void, although its record gives -0.13 mV after calibration. The tone run at tt is recorded in the speed section when it has finished. The rows that no run has met stand in signoff/pending with their reasons.
+The calibrate runs at tt were five fixed-seed mismatch samples, simulated with reltol 1e-3 before the configuration went back to 1e-4 (see Speed). One of them (sample 2) printed "time reversal in Icarus Shim VPI" from ngspice's co-simulation and is void, although its record gives -0.13 mV after calibration.
+
+The one whole tone run at tt used reltol 1e-3 and the first pads, which assumed 1.5 units of parasitic capacitance on the node in every phase. It ran its whole record in 100.6 CPU minutes, but ngspice printed 93 co-simulation time reversals, so signoff voids it. The tt figures of the tone rows above come from its record through the bench's post script. Its three output phases have gains of 1.036, 1.036 and 1.047 against H'(z), and with that gain error taken out the track error is -43 dB. The harmonics are led by HD3 (-56.7 dBc) and HD4 (-61.6 dBc), and their source is not found yet. The pads have since been set from the node gain that the accumulator bench measured, and the tone bench has not been rerun with them.
+
+At slow and fast the calibrate runs stopped with 'timestep too small' or were voided by co-simulation time reversals (doc/notes/corner-convergence.md). The first accumulator run at slow showed a node gain 2.3% to 3.3% high, because the node parasitics are smaller than the package assumed. With the pads set from that run, the node gain is within 0.25% of 1 at tt and slow and the phases agree within 0.05% (doc/notes/accumulator-node-gain.md). The straight-line deviation of 2.6 to 2.9 mV comes from single samples in runs that printed more than 130 co-simulation time reversals. The rows that no run has met stand in signoff/pending with their reasons.
 
 The power row needs the routed controller's power at 1.2 V and 13.824 MHz. In the tone bench the controller runs in co-simulation and draws nothing, so the bench prints `analog_power_uw` and gives `power_uw` only when the controller flow has written `build/controller/power_uw.txt`. That flow does not exist yet.
 
@@ -75,8 +80,8 @@ The benches take every input and output sample from the sync port alone, and the
 
 ## Design
 
-- `python/autoscip/design.py` derives H(z) from its poles and zeros, H'(z) with a denominator in z^-3 and z^-6, and the capacitors by coefficient matching with equal node capacitance and equal v1 weight in every output phase. `python -m autoscip.design` prints the report: 153.6 units in all for DC gain 1 (144.5 for the cited gain 2/3, against the cited 88.57), a spread of 31.4, integrator peaks of 0.60 V (v2, full-scale sine) and 0.72 V (v1, full-scale step) about vcm, and +0.045 dB of gain error and 54 dB of image rejection after rounding to twentieths of a unit.
-- `spice/capacitors.spice` is generated by `make capacitors`; a test fails if it differs.
+- `python/autoscip/design.py` derives H(z) from its poles and zeros, H'(z) with a denominator in z^-3 and z^-6, and the capacitors by coefficient matching with equal node capacitance and equal v1 weight in every output phase. `python -m autoscip.design` prints the report: 156.1 units in all for DC gain 1 (147.0 for the cited gain 2/3, against the cited 88.57), a spread of 31.4, integrator peaks of 0.60 V (v2, full-scale sine) and 0.72 V (v1, full-scale step) about vcm, and +0.040 dB of gain error and 54 dB of image rejection after rounding to twentieths of a unit.
+- `spice/capacitors.spice` is generated by `make capacitors`, and a test fails if it differs.
 - `python/autoscip/measure.py` holds the coherent-FFT measurement of the 3Fs sequence, and `python/autoscip/bench.py` the post scripts of the benches.
 - Leaf cells are in `xschem/`, the levels above in `spice/`, the controller in `rtl/autoscip_ctrl.sv`. The benches are in `benches/`, and `benches/cosim/` adapts the controller to ngspice's d_cosim.
 - `doc/design_review.rst` is the review table, `doc/notes/` the design failures met so far.
@@ -104,8 +109,8 @@ CPU seconds for one run of each bench at tt, from `signoff sim` on this machine 
 | level_shift | 29 s |
 | ota_buf | 41 s |
 | ota_int | 56 s |
-| calibrate | about 32 min with reltol 1e-3 (five samples in 33 min of wall time); about twice that with reltol 1e-4 |
-| tone, stopband | about 3 hours with reltol 1e-4, estimated from 45 s per Fs period in a 12 us run (about 105 min with reltol 1e-3) |
-| accumulator | not measured at tt |
+| calibrate | about 32 min with reltol 1e-3 (five samples in 33 min of wall time), about twice that with reltol 1e-4 |
+| tone, stopband | about 3 hours with reltol 1e-4, estimated from 45 s per Fs period in a 12 us run (the whole tone run with reltol 1e-3 took 100.6 min) |
+| accumulator | 8.4 min at slow (wall time, one run) |
 
 The tone run is far over its 15-minute budget. With reltol 1e-3 the slow corner stopped with 'timestep too small', so the configuration went back to reltol 1e-4. The cuts made so far, and those still to make, are in `doc/notes/simulation-speed.md`. A whole `make test` therefore takes hours, not the 30 minutes aimed at.
