@@ -2,7 +2,7 @@
 
 ## Failure
 
-With reltol 1e-4, xtrtol 7 and rshunt 1e12, five calibrate samples at fast all stopped at 3.87 us ("timestep too small", node xdut.xup_rs.node, inside the level shifter of the node reset), after a 'time reversal in Icarus Shim VPI' at the first edges. At slow, four of five samples printed time reversals near 2.28 us and sample 1 ran to 176.5 us before it stopped with "timestep too small". Its record ends 29 us short of the end of the run, so the post script gives no figure. At tt with reltol 1e-3, one sample of five printed time reversals at 190 us.
+With reltol 1e-4, xtrtol 7 and rshunt 1e12, five calibrate samples at fast all stopped at 3.87 us ("timestep too small", node xdut.xup_rs.node, inside the level shifter of the node reset), after a 'time reversal in Icarus Shim VPI' at the first edges. At slow, in a run made with reltol 1e-3 (and rshunt) before the configuration went back to 1e-4, four of five samples printed time reversals near 2.28 us and sample 1 ran to 176.5 us before it stopped with "timestep too small". The calibrate bench has not been run at slow with reltol 1e-4. Sample 1's record ends 29 us short of the end of the run, so the post script gives no figure. At tt with reltol 1e-3, one sample of five printed time reversals at 190 us.
 
 ## Cause
 
