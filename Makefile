@@ -35,9 +35,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # CONTROLLER FOR D_COSIM
 cosim: $(COSIM)
 
-$(COSIM): rtl/autoscip_ctrl.sv benches/cosim/autoscip_cosim.sv
+# The wrapper comes first: its 10 ns time unit is inherited by the controller, which has no
+# delays and no timescale of its own, so that inheritance warning is switched off.
+$(COSIM): benches/cosim/autoscip_cosim.sv rtl/autoscip_ctrl.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
 # GENERATED SOURCES
 capacitors: $(VENV)/ready

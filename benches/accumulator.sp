@@ -38,7 +38,9 @@ cload vout 0 5p
 
 .control
 save v(sync_out) v(ramp) v(vcm) v(vout)
-tran 10n 172u
+* The largest step, 10 ns, is the co-simulation's time unit: a rejected step then never
+* sends Icarus back by more than the one unit that its bridge tolerates (cosim-time-unit note).
+tran 10n 172u 0 10n
 wrdata accumulator.txt v(sync_out) v(ramp) v(vcm) v(vout)
 rusage cputime
 .endc

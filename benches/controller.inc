@@ -2,12 +2,19 @@
 * preset code, and drives node dac.
 
 * SUPPLIES AND REFERENCES
-* Everything ramps up from zero in 1 us, so the operating point at t = 0 is trivial and the
-* latches find their states in the transient.
+* Everything ramps up from zero, so the operating point at t = 0 is trivial and the latches find
+* their states in the transient. The reference current starts once the supply is up, as a
+* reference block's would, and arrives on a line of about 1 pF (1 mm of wire and the
+* source's own capacitance); fed from t = 0 it had pushed ibias above the ramping supply
+* (doc/notes/corner-convergence.md).
+* The 1.2 V supply comes up first, in 0.2 us, so that every level shifter's inputs are defined
+* while vdd rises. With both ramping together, the solver stopped at slow at 0.62 us, with vddl
+* near the threshold of the shifters' input devices.
 vdd vdd 0 pwl(0 0 1u {vdd})
-vddl vddl 0 pwl(0 0 1u {vddl})
+vddl vddl 0 pwl(0 0 0.2u {vddl})
 vss vss 0 0
-ibias vdd ibias pwl(0 0 1u 10u)
+ibias vdd ibias pwl(0 0 1u 0 1.5u 10u)
+cibias ibias vss 1p
 vref_cm vcm_source 0 pwl(0 0 1u 1.5)
 rvcm vcm_source vcm 100
 rdac dac vin 1k
@@ -34,7 +41,11 @@ aclock clock_control clk master_clock
 actrl [clk rst_n en cal_skip p5 p4 p3 p2 p1 p0 cmp_n_d]
 + [phi1 phi1e phi2 phi2e rs s0 s1 s2 s2e s2o t0 t1 t2 t0e t0o t1e t1o az latch
 + rst_int insel trim5 trim4 trim3 trim2 trim1 trim0 half cmp_pd done sync] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/autoscip_cosim.vvp"]
+* Icarus acts on a clock edge at the next call from ngspice, the following falling edge; the
+* outputs are then issued 40 ns after it. A delay longer than the half tick between the two
+* keeps d_cosim from cutting the analog step back to the rising edge, which it did for every
+* output with the default 1 ns (doc/notes/cosim-time-unit.md).
+.model controller d_cosim delay=40n simulation="ivlng" sim_args=["$ROOT/build/cosim/autoscip_cosim.vvp"]
 aout [phi1 phi1e phi2 phi2e rs s0 s1 s2 s2e s2o t0 t1 t2 t0e t0o t1e t1o az latch
 + rst_int insel trim5 trim4 trim3 trim2 trim1 trim0 half cmp_pd done sync]
 + [c_phi1 c_phi1e c_phi2 c_phi2e c_rs c_s0 c_s1 c_s2 c_s2e c_s2o c_t0 c_t1 c_t2 c_t0e c_t0o c_t1e c_t1o

@@ -1,5 +1,4 @@
 // Phase generator and start-up offset calibration of the autoscip interpolator.
-`timescale 1ns / 1ps
 
 module autoscip_ctrl (
     input  logic       clk,          // 13.824 MHz master clock, 36 ticks per Fs period

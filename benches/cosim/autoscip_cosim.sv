@@ -1,5 +1,8 @@
 // Controller with one input and one output vector, the port shape that ngspice's d_cosim takes.
-`timescale 1ns / 1ps
+// The time unit is also the tolerance of ngspice's Icarus bridge for an analog step that is
+// rejected after Icarus has passed a clock edge; the controller, which has no delays and acts on
+// rising edges only, inherits it (doc/notes/cosim-time-unit.md).
+`timescale 10ns / 10ns
 
 module autoscip_cosim (
     input  logic [10:0] din,

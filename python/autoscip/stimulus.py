@@ -7,12 +7,14 @@ import numpy as np
 from . import design
 
 TICK = 1 / (36 * design.FS)
-FIRST_SYNC_TICKS = 28.5     # supplies up at 1 us, en at 2 us, first running tick at the next clock edge
+# en rises at 2 us and the first sync comes from clock edge 28. Icarus issues each output change
+# at the falling edge that follows the rising one, and d_cosim adds its 40 ns delay.
+FIRST_SYNC_TICKS = 28.5 + 40e-9 * 36 * design.FS
 RAMP_TIME = 1e-6
 DAC_TICK = 20               # the DAC moves in phi2, where the loop input switch is open
 DAC_EDGE = 2e-9
 RESET_PERIODS = 2
-SETTLE_PERIODS = 50
+SETTLE_PERIODS = 30          # the poles decay with about 15 us (5.7 Fs periods): 5 time constants
 RECORD_PERIODS = 200
 VCM = 1.5
 

@@ -1,0 +1,24 @@
+# Controller co-simulation: time reversals and the output delay
+
+## Failure
+
+With the controller compiled at `timescale 1ns / 1ps` and d_cosim's default output delay of 1 ns, the whole-interpolator runs printed "Error: time reversal (...) in Icarus Shim VPI!" and signoff voided them: 93 lines in the tone run at tt (reltol 1e-3), more than 130 in the accumulator run at slow, one in five calibrate samples at tt. A voided run gives no figure, so function_tt could not be met even where the record was good.
+
+## Cause
+
+We read the times of all 136 reversals of the tone run at tt and the accumulator run at slow: every one sat on a falling edge of the master clock, and each went back by 0 to 8 ns, less than the largest step of those runs (10 ns). Reading ngspice's d_cosim and its Icarus bridge gave the mechanism:
+
+- d_cosim hands Icarus an input only when ngspice next calls the instance, and the next call after a rising clock edge is the falling edge, half a tick (36 ns) later. Icarus then acts on the rising edge and advances to the falling edge.
+- With a 1 ns output delay, the outputs are 35 ns late, so d_cosim cuts the analog step back to make them appear near the rising edge. The step that ngspice retries lies behind the time that Icarus has reached, and the bridge reports a reversal whenever the gap exceeds one Verilog precision unit (1 ps).
+
+The controller acts on rising edges only and has no delays, so the reversals changed nothing in the logic; the error line was the only harm.
+
+A first fix, a 10 ns Verilog unit alone, silenced the reversals but stopped the calibrate run at slow at 8.43 us with "timestep too small": the same cut, when it cannot reach back to the rising edge, sets the next step a tiny fraction of the gap after the last accepted point.
+
+## Fix
+
+- The controller model in the benches has `delay=40n`, more than the half tick between a rising edge and the call that delivers it. Each output is then issued 40 ns after that falling edge, directly, and d_cosim never cuts a step. All outputs keep one fixed lag of 1.05 ticks after the rising edge, so the phases keep their non-overlap: in a 12 us tone run at tt, sync rose at ticks 65.053, 101.053 and 137.053.
+- The co-simulation wrapper sets `timescale 10ns / 10ns`, which the controller inherits (the RTL carries no timescale), and the benches that co-simulate the controller cap the step at 10 ns (`tran 10n T 0 10n`). A step that ngspice still rejects at a falling edge sends Icarus back by at most 10 ns, inside the bridge's tolerance of one unit.
+- The first sync edge now comes at 29.05 ticks instead of 28.5; the stimulus generator times the DAC from that figure.
+
+Runs: 12 us of the tone deck at tt, slow and fast with the new settings printed no reversal and ran to the end; the whole runs are in the README's speed table.
