@@ -19,13 +19,6 @@ xload_second cm cm_second out outb vdd 0 tgate_wide
 cwire_out out 0 10f
 cwire_outb outb 0 10f
 
-* STATIC UP-SHIFTER INTO TWO SWITCH GATES
-xups vdd 0 in inb outs outsb level_up_static
-xload_third cm cm_third outs outsb vdd 0 tgate_wide
-xload_fourth cm cm_fourth outs outsb vdd 0 tgate_wide
-cwire_outs outs 0 10f
-cwire_outsb outsb 0 10f
-
 * DOWN-SHIFTER INTO A KIT INVERTER
 xdown vddl 0 out back level_down
 xinv_load back_b back vddl 0 sg13g2_inv_1
@@ -36,24 +29,16 @@ meas tran up_rise when v(out)={vdd/2} rise=2
 meas tran in_rise when v(in)={vddl/2} rise=2
 meas tran up_fall when v(out)={vdd/2} fall=2
 meas tran in_fall when v(in)={vddl/2} fall=2
-meas tran ups_rise when v(outs)={vdd/2} rise=2
-meas tran ups_fall when v(outs)={vdd/2} fall=2
-meas tran ups_high find v(outs) at=240n
-meas tran ups_low find v(outs) at=490n
 meas tran down_fall when v(back)={vddl/2} fall=2
 meas tran down_rise when v(back)={vddl/2} rise=2
 meas tran current_toggle avg i(vdd) from=250n to=750n
 meas tran current_idle avg i(vdd) from=700n to=790n
 let up_rise_ns = (up_rise - in_rise)*1e9
 let up_fall_ns = (up_fall - in_fall)*1e9
-let static_rise_ns = (ups_rise - in_rise)*1e9
-let static_fall_ns = (ups_fall - in_fall)*1e9
-let static_high_v = ups_high
-let static_low_v = ups_low
 let down_fall_ns = (down_fall - up_rise)*1e9
 let down_rise_ns = (down_rise - up_fall)*1e9
 let up_supply_ua = -current_toggle*1e6
 let up_idle_na = -current_idle*1e9
-print up_rise_ns up_fall_ns static_rise_ns static_fall_ns static_high_v static_low_v down_rise_ns down_fall_ns up_supply_ua up_idle_na
+print up_rise_ns up_fall_ns down_rise_ns down_fall_ns up_supply_ua up_idle_na
 .endc
 .end

@@ -11,10 +11,6 @@
 xbias vdd vss ibias ib_int1 ib_int2 ib_buf ib_trim ib_cmp bias
 
 * LEVEL SHIFTERS
-* Nineteen controls switch every Fs period and take level_up, with its output stage. The ten that
-* change only at start-up and in calibration (integrator reset, input select, trim code, half-LSB
-* cell, comparator power-down) take level_up_static, whose latch drives the gates directly: 40
-* devices fewer, about 7% of the simulation time of every whole-interpolator run.
 xinv_phi1 c_phi1_b c_phi1 vddl vss sg13g2_inv_1
 xup_phi1 vdd vss c_phi1 c_phi1_b phi1 phi1_b level_up
 xinv_phi1e c_phi1e_b c_phi1e vddl vss sg13g2_inv_1
@@ -54,25 +50,25 @@ xup_az vdd vss c_az c_az_b az az_b level_up
 xinv_latch c_latch_b c_latch vddl vss sg13g2_inv_1
 xup_latch vdd vss c_latch c_latch_b latch latch_b level_up
 xinv_rst_int c_rst_int_b c_rst_int vddl vss sg13g2_inv_1
-xup_rst_int vdd vss c_rst_int c_rst_int_b rst_int rst_int_b level_up_static
+xup_rst_int vdd vss c_rst_int c_rst_int_b rst_int rst_int_b level_up
 xinv_insel c_insel_b c_insel vddl vss sg13g2_inv_1
-xup_insel vdd vss c_insel c_insel_b insel insel_b level_up_static
+xup_insel vdd vss c_insel c_insel_b insel insel_b level_up
 xinv_trim5 c_trim5_b c_trim5 vddl vss sg13g2_inv_1
-xup_trim5 vdd vss c_trim5 c_trim5_b trim5 trim5_b level_up_static
+xup_trim5 vdd vss c_trim5 c_trim5_b trim5 trim5_b level_up
 xinv_trim4 c_trim4_b c_trim4 vddl vss sg13g2_inv_1
-xup_trim4 vdd vss c_trim4 c_trim4_b trim4 trim4_b level_up_static
+xup_trim4 vdd vss c_trim4 c_trim4_b trim4 trim4_b level_up
 xinv_trim3 c_trim3_b c_trim3 vddl vss sg13g2_inv_1
-xup_trim3 vdd vss c_trim3 c_trim3_b trim3 trim3_b level_up_static
+xup_trim3 vdd vss c_trim3 c_trim3_b trim3 trim3_b level_up
 xinv_trim2 c_trim2_b c_trim2 vddl vss sg13g2_inv_1
-xup_trim2 vdd vss c_trim2 c_trim2_b trim2 trim2_b level_up_static
+xup_trim2 vdd vss c_trim2 c_trim2_b trim2 trim2_b level_up
 xinv_trim1 c_trim1_b c_trim1 vddl vss sg13g2_inv_1
-xup_trim1 vdd vss c_trim1 c_trim1_b trim1 trim1_b level_up_static
+xup_trim1 vdd vss c_trim1 c_trim1_b trim1 trim1_b level_up
 xinv_trim0 c_trim0_b c_trim0 vddl vss sg13g2_inv_1
-xup_trim0 vdd vss c_trim0 c_trim0_b trim0 trim0_b level_up_static
+xup_trim0 vdd vss c_trim0 c_trim0_b trim0 trim0_b level_up
 xinv_half c_half_b c_half vddl vss sg13g2_inv_1
-xup_half vdd vss c_half c_half_b half half_b level_up_static
+xup_half vdd vss c_half c_half_b half half_b level_up
 xinv_cmp_pd c_cmp_pd_b c_cmp_pd vddl vss sg13g2_inv_1
-xup_cmp_pd vdd vss c_cmp_pd c_cmp_pd_b cmp_pd cmp_pd_b level_up_static
+xup_cmp_pd vdd vss c_cmp_pd c_cmp_pd_b cmp_pd cmp_pd_b level_up
 
 * LOOP
 xloop vdd vss ib_int1 ib_int2 vin vcm v1 v2

@@ -166,6 +166,22 @@ def test_sampling_follows_the_rising_edge_of_sync():
     assert not np.allclose(y_falling[: len(y)], y[: len(y_falling)], atol=1e-6)
 
 
+def test_sync_edges_a_unit_late_are_taken_and_a_lost_edge_is_not():
+    time, sync, vin, vout, vcm, tick = synthetic_run()
+    # Every other sync edge 10 ns late, as the co-simulation may issue it: the samples follow it.
+    late = np.where(((time / tick) % 72) < 36, 10e-9, 0.0)
+    sync_late = np.interp(time - late, time, sync)
+    edges, _, y = measure.sample(time, sync_late, vin, vout, vcm, tick, 0.6)
+    assert np.ptp(np.diff(edges)) == pytest.approx(20e-9, abs=2e-9)
+    expected = [(e + (end - 0.05) * tick) * 1e3 for e in edges[: len(y) // 3] for end in measure.SLOT_END_TICKS]
+    assert np.allclose(y, expected, atol=1e-6)
+    # A period with no sync pulse leaves a gap of two periods.
+    lost = sync.copy()
+    lost[((time / tick) >= 72) & ((time / tick) < 108)] = 0.0
+    with pytest.raises(measure.RecordError, match="evenly"):
+        measure.sample(time, lost, vin, vout, vcm, tick, 0.6)
+
+
 def test_dac_steps_are_found_in_their_window():
     time, sync, vin, vout, vcm, tick = synthetic_run()
     edges = measure.rising_edges(time, sync, 0.6)

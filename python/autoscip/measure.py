@@ -13,6 +13,7 @@ LEAKAGE_DB = -60.0           # largest input bin allowed off the tones of a cohe
 TICKS = 36                   # master clock ticks per Fs period
 INPUT_TICK = 12              # phi1e opens: the loop holds its input sample
 SLOT_END_TICKS = (24, 36, 48)   # output slot l is valid at the end of its transfer
+SYNC_SPREAD_TICKS = 0.3      # greatest spread of the sync period that a record may show
 
 
 class RecordError(ValueError):
@@ -74,8 +75,10 @@ def sample(time, sync, vin, vout, vcm, tick, threshold):
     edges = rising_edges(time, sync, threshold)
     if len(edges) < 2:
         raise RecordError("fewer than two sync edges in the record")
+    # Each controller output may come up to one co-simulation unit (10 ns, 0.14 tick) late, so two
+    # periods may differ by two units; a lost or doubled sync edge moves one by 12 ticks or more.
     period = np.diff(edges)
-    if np.ptp(period) > 0.05 * tick:
+    if np.ptp(period) > SYNC_SPREAD_TICKS * tick:
         raise RecordError("sync edges are not evenly spaced")
     guard = 0.05 * tick
     edges = edges[edges + SLOT_END_TICKS[-1] * tick <= time[-1]]

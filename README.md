@@ -16,8 +16,7 @@ The circuit is the optimum-implementation switched-capacitor IIR interpolator of
                                          ^
                                 trim_dac (6 bit + half LSB)
  vout, vcm --> comparator --> level_down --> autoscip_ctrl (1.2 V) --> kit inverters
-                                             --> 19 x level_up (phases), 10 x level_up_static
-                                                 (start-up and calibration controls) --> switches
+                                             --> 29 x level_up --> every switch and control
 ```
 
 ## Results
