@@ -55,8 +55,10 @@ whose parts are not built yet, are listed as coming with those parts.
      - 800 time points per Fs period give 45 minutes a tone run.
      - serious
      - The master clock stays digital, outside the analog solver. The phases share 12 edge
-       ticks of 36. See the speed section of the README for what was measured.
-     - timed tone run at slow, recorded in the README.
+       ticks of 36; settling cut to 30 Fs periods; the co-simulation's output delay set so that
+       no analog step is cut back. Still over budget: about 61 CPU minutes a tone run at tt.
+     - tone runs at tt and fast timed in CI, recorded in the README; the slow run stops early
+       (doc/notes/corner-convergence.md), so its time is not known.
    * - 7
      - The lossless integrator's OTA was budgeted into 3 pF but holds up to 8.4 pF.
      - Phase margin falls to about 44 degrees.

@@ -21,18 +21,18 @@ The circuit is the optimum-implementation switched-capacitor IIR interpolator of
 
 ## Results
 
-Every figure below is from a schematic (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them) simulated by `signoff sim signoff/autoscip.toml BENCH --corner CORNER`. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V).
+Every figure below is from a schematic (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them) simulated by `signoff run signoff/autoscip.toml` in `make test` on a clean clone of the commit that added this table's figures, with reltol 1e-3, abstol 1e-11, xtrtol 7 and rshunt 1e12. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V). The whole-interpolator benches run with the controller co-simulated in Icarus.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_tt, function (track error) | at most -30 dB | -27.9 dB (void, see below) | not measured | not measured | tone |
-| gain_1k92 | within 0.2 dB | +0.34 dB (void) | not measured | not measured | tone |
-| thd | at most -60 dBc | -54.1 dBc (void) | not measured | not measured | tone |
-| attenuation_76k8 | at least 25 dB | not measured | not measured | not measured | stopband |
-| offset_calibrated | within 2 mV | -1.34 to -0.13 mV (4 of 5 samples) | stopped | stopped | calibrate, 5 mismatch samples |
-| offset_uncalibrated (printed) | none | -25.4 to -2.8 mV | stopped | stopped | calibrate |
-| calibration_time | at most 128 Fs clocks | 72.0 | stopped | stopped | calibrate |
-| power | at most 650 uW | no figure (analog part 451 uW, void) | | | tone |
+| function_tt, function (track error) | at most -30 dB | -31.8 dB | stopped at 43 us | -31.7 dB | tone |
+| gain_1k92 | within 0.2 dB | +0.196 dB | stopped | +0.188 dB | tone |
+| thd | at most -60 dBc | -41.7 dBc | stopped | -40.4 dBc | tone |
+| attenuation_76k8 | at least 25 dB | 29.1 dB | stopped at 11 us | 28.8 dB | stopband |
+| offset_calibrated | within 2 mV | -10.4 to +8.1 mV (4 of 5 samples) | all 5 stopped | -27.9 to +24.4 mV (4 of 5) | calibrate, 5 mismatch samples |
+| offset_uncalibrated (printed) | none | -11.1 to +5.8 mV | stopped | -11.7 to +10.8 mV | calibrate |
+| calibration_time | at most 128 Fs clocks | 72.04 | stopped | 72.04 | calibrate |
+| power | at most 650 uW | no figure (analog part 450 uW) | | | tone |
 | stability_integrator1 | at least 60 deg | 77.8 | 84.1 | 70.8 | stability |
 | stability_integrator2 | at least 60 deg | 74.3 | 82.3 | 65.0 | stability |
 | stability_buffer | at least 60 deg | 79.1 | 88.5 | 66.7 | stability |
@@ -41,15 +41,15 @@ Every figure below is from a schematic (xschem leaf cells with junction areas an
 | trim_span | at least 40 mV | 47.2 | 51.2 | 43.5 | trim |
 | noise_stretch (.noise estimate) | at most 100 uVrms | 129 | 115 | 149 | noise |
 | images, model_agreement | | no model yet | | | model |
-| accumulator linearity (no row) | | 2.94 mV, node gain 0.998 | 2.55 mV, node gain 0.999 | not run | accumulator, corrected pads |
 
-The calibrate runs at tt were five fixed-seed mismatch samples, simulated with reltol 1e-3 before the configuration went back to 1e-4 (see Speed). One of them (sample 2) printed "time reversal in Icarus Shim VPI" from ngspice's co-simulation and is void, although its record gives -0.13 mV after calibration.
+The main-function row function_tt is met at tt. The tone run at tt also gives images 53.3 dB below the tone and an uncalibrated offset of -21.4 mV at preset code 32; the run at fast gives 54.7 dB and -24.9 mV.
 
-The one whole tone run at tt used reltol 1e-3 and the first pads, which assumed 1.5 units of parasitic capacitance on the node in every phase. It ran its whole record in 100.6 CPU minutes, but ngspice printed 93 co-simulation time reversals, so signoff voids it. The tt figures of the tone rows above come from its record through the bench's post script. Its three output phases have gains of 1.036, 1.036 and 1.047 against H'(z), and with that gain error taken out the track error is -43 dB. The harmonics are led by HD3 (-56.7 dBc) and HD4 (-61.6 dBc), and their source is not found yet. The pads have since been set from the node gain that the accumulator bench measured, and the tone bench has not been rerun with them.
+What is not met, and why (each has its note in `doc/notes/` and its row in `signoff/pending`):
 
-At slow and fast the calibrate runs stopped with 'timestep too small' or were voided by co-simulation time reversals (doc/notes/corner-convergence.md). The first accumulator run at slow showed a node gain 2.3% to 3.3% high, because the node parasitics are smaller than the package assumed. With the pads set from that run, the node gain is within 0.25% of 1 at tt and slow and the phases agree within 0.05% (doc/notes/accumulator-node-gain.md). The straight-line deviation of 2.6 to 2.9 mV comes from single samples in runs that printed more than 130 co-simulation time reversals. The rows that no run has met stand in signoff/pending with their reasons.
-
-The power row needs the routed controller's power at 1.2 V and 13.824 MHz. In the tone bench the controller runs in co-simulation and draws nothing, so the bench prints `analog_power_uw` and gives `power_uw` only when the controller flow has written `build/controller/power_uw.txt`. That flow does not exist yet.
+- At slow every whole-interpolator run stops with "timestep too small" right after an edge of the controller's outputs: the tone run at 43 us, the stopband run at 11 us, the five calibrate samples between 2.4 and 78 us (corner-convergence.md). The block benches run at slow.
+- THD is -41.7 dBc at tt, led by HD2; the output holds a static bow of about 8 mV peak to peak against H'(z) (thd.md).
+- The calibration search ends on wrong codes, because the comparator decides against inputs of more than 10 mV (calibration-search.md). One sample each at tt and fast stopped near the end of the search.
+- The power row needs the routed controller's power at 1.2 V and 13.824 MHz. In the tone bench the controller runs in co-simulation and draws nothing, so the bench prints `analog_power_uw` and gives `power_uw` only when the controller flow has written `build/controller/power_uw.txt`. That flow does not exist yet.
 
 ## Ports
 
@@ -98,19 +98,14 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 ## Speed
 
-CPU seconds for one run of each bench at tt, from `signoff sim` on this machine (8 cores, one ngspice thread a run):
+Wall time of each whole-interpolator run in the CI run of the table above, with eight single-thread runs on eight cores; ngspice's CPU time was about 90% of it (read from `ps` during the run):
 
-| Bench | CPU |
-|---|---|
-| stability | 5 s |
-| overlap, trim, noise | 4 s each |
-| bias, tgate | 4 s, 2 s |
-| comparator | 12 s |
-| level_shift | 29 s |
-| ota_buf | 41 s |
-| ota_int | 56 s |
-| calibrate | about 32 min with reltol 1e-3 (five samples in 33 min of wall time), about twice that with reltol 1e-4 |
-| tone, stopband | about 3 hours with reltol 1e-4, estimated from 45 s per Fs period in a 12 us run (the whole tone run with reltol 1e-3 took 100.6 min) |
-| accumulator | 8.4 min at slow (wall time, one run) |
+| Bench | Simulated | Wall time at tt | At fast | At slow |
+|---|---|---|---|---|
+| tone | 609 us (2 + 30 + 200 Fs periods and start-up) | 57 min (an earlier CI run of the same deck with 40 fewer MOS devices, unloaded by other work) to 75 min | 72 min | stopped after 4 min |
+| stopband | 609 us | 73 min | 69 min | stopped after 1 min |
+| calibrate | 205.5 us | 15 min a sample | 17 min a sample | stopped |
 
-The tone run is far over its 15-minute budget. With reltol 1e-3 the slow corner stopped with 'timestep too small', so the configuration went back to reltol 1e-4. The cuts made so far, and those still to make, are in `doc/notes/simulation-speed.md`. A whole `make test` therefore takes hours, not the 30 minutes aimed at.
+The block benches take seconds each: stability 5 s, overlap, trim and noise 4 s each, bias 4 s, tgate 2 s, comparator 12 s, level_shift 29 s, ota_buf 41 s, ota_int 56 s (`signoff sim` at tt, one run at a time). The whole of `make test` took 58 minutes in one clean-clone run and 76 in another, in which scratch runs shared the cores.
+
+The tone run is about four times its 15-minute budget. The tone deck at tt writes about 560 time points per Fs period, where the plan assumed 220; about 40 of them fall in each tick in which the controller's outputs switch, and 82% of the time goes to evaluating the 558 MOS models. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md`.

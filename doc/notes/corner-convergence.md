@@ -25,7 +25,7 @@ The stops at slow are not understood yet. They come at edges of the controller's
 | reltol 1e-4 | cut to 4.3 us | stopped at 4.127 us, the same edge |
 | abstol 1e-11 (ten times the default) | cut to 4.3 us | ran through |
 | abstol 1e-10, vntol 1e-5 | cut to 4.3 us | ran through |
-| abstol 1e-11 | whole tone and stopband runs of CI | stopped at 45.6 us and 64.6 us, right after output edges |
+| abstol 1e-11 | whole tone and stopband runs of CI | stopped at 45.6 us and 64.6 us, right after output edges; in the next CI run (every control on level_up) at 43.4 us and 11.1 us, and the five calibrate samples between 2.4 and 78 us |
 | abstol 1e-10; abstol 1e-11 with vntol 1e-5 | cut to 50 us | both stopped at 4.127 us again |
 | bridge edges of 1 ns in place of 100 ps | cut to 50 us | stopped at 4.127 us |
 | level shifter latch nodes of 10 fF in place of 2 fF | cut to 50 us, paused at 4.3 us | ran through 4.3 us; so did the unchanged deck paused there, so this shows nothing |

@@ -35,9 +35,9 @@ In 12 us at tt with reltol 1e-3, 558 MOS devices and 4037 circuit equations, 82%
 
 What was cut:
 
-- Devices: the ten controls that change only at start-up and in calibration take `level_up_static`, the latch of `level_up` without its output stage: 40 MOS devices fewer (7% of the 558), so about 7% of the load time.
+- Devices, tried and withdrawn: the ten controls that change only at start-up and in calibration took `level_up_static`, the latch of `level_up` without its output stage, 40 MOS devices fewer (7% of the 558). In the CI run with it, all five calibrate samples at tt and two of five at fast stopped with "timestep too small" at the first edges of those controls (the start of the search, done), where the same sample with `level_up` on every control ran through (scratch run of sample 1 at tt). Every control has `level_up` again.
 - Time points: settling before the measured period cut from 50 to 30 Fs periods (609 us instead of 661 us for tone and stopband, 8%). The poles of H'(z) decay with 14.9 us (5.7 Fs periods), so 30 periods leave e^-5.2 of the start-up transient, and the reference H'(z) starts from the same first sample, so the track error does not depend on it.
 - Points per Fs period: the 40 ns output delay removed the step cuts after every output change (17% fewer accepted points).
-- reltol back to 1e-3 (2.5 times faster than 1e-4) once the start-up of the slow corner was mended (corner-convergence.md).
+- reltol back to 1e-3 (2.5 times faster than 1e-4): 1e-4 stopped the slow corner at the same edge as 1e-3 (corner-convergence.md), so it bought nothing there.
 
-The tone run is still over its 15-minute budget: the README's speed table gives the CPU time of each whole-interpolator run of the last full `signoff run`. The plan's estimate of about 220 time points per Fs period assumed quiet ticks; an edge tick alone costs about 40 here, and there are about a dozen a period.
+The tone run is still about four times its 15-minute budget: the README's speed table gives the time of each whole-interpolator run of the last CI run (about 61 CPU minutes for tone at tt, 130485 time points, 560 per Fs period). The plan's estimate of about 220 time points per Fs period assumed quiet ticks; an edge tick alone costs about 40 here, and there are about a dozen a period.
