@@ -56,7 +56,7 @@ whose parts are not built yet, are listed as coming with those parts.
      - serious
      - The master clock stays digital, outside the analog solver. The phases share 12 edge
        ticks of 36; settling cut to 30 Fs periods; the co-simulation's output delay set so that
-       no analog step is cut back. Still over budget: about 61 CPU minutes a tone run at tt.
+       no analog step is cut back. Still over budget: about 70 CPU minutes a tone run at tt.
      - tone runs at tt and fast timed in CI, recorded in the README; the slow run stops early
        (doc/notes/corner-convergence.md), so its time is not known.
    * - 7

@@ -168,7 +168,7 @@ def test_sampling_follows_the_rising_edge_of_sync():
 
 def test_sync_edges_a_unit_late_are_taken_and_a_lost_edge_is_not():
     time, sync, vin, vout, vcm, tick = synthetic_run()
-    # Every other sync edge 10 ns late, as the co-simulation may issue it: the samples follow it.
+    # Every other sync edge 10 ns late, as the co-simulation may deliver it: the samples follow it.
     late = np.where(((time / tick) % 72) < 36, 10e-9, 0.0)
     sync_late = np.interp(time - late, time, sync)
     edges, _, y = measure.sample(time, sync_late, vin, vout, vcm, tick, 0.6)

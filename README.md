@@ -21,7 +21,7 @@ The circuit is the optimum-implementation switched-capacitor IIR interpolator of
 
 ## Results
 
-Every figure below is from a schematic (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them) simulated by `signoff run signoff/autoscip.toml` in `make test` on a clean clone of the commit that added this table's figures, with reltol 1e-3, abstol 1e-11, xtrtol 7 and rshunt 1e12. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V). The whole-interpolator benches run with the controller co-simulated in Icarus.
+Every figure below is from a schematic (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them) simulated by `signoff run signoff/autoscip.toml` in `make test` on clean clones of commits 2aa9732 and 51e8750, which have the same circuits and benches and gave identical figures, with reltol 1e-3, abstol 1e-11, xtrtol 7 and rshunt 1e12. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V). The whole-interpolator benches run with the controller co-simulated in Icarus.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ What is not met, and why (each has its note in `doc/notes/` and its row in `sign
 
 - At slow every whole-interpolator run stops with "timestep too small" right after an edge of the controller's outputs: the tone run at 43 us, the stopband run at 11 us, the five calibrate samples between 2.4 and 78 us (corner-convergence.md). The block benches run at slow.
 - THD is -41.7 dBc at tt, led by HD2; the output holds a static bow of about 8 mV peak to peak against H'(z) (thd.md).
-- The calibration search ends on wrong codes, because the comparator decides against inputs of more than 10 mV (calibration-search.md). One sample each at tt and fast stopped near the end of the search.
+- The calibration search ends on wrong codes: the comparator decides against inputs of more than 10 mV. With the co-simulation timing of the first cut (outputs half a tick after each clock edge), the same sample at tt calibrates to -0.52 mV, so the present timing of the co-simulated controller's outputs is the cause (calibration-search.md, cosim-time-unit.md). One sample each at tt and fast stopped near the end of the search.
 - The power row needs the routed controller's power at 1.2 V and 13.824 MHz. In the tone bench the controller runs in co-simulation and draws nothing, so the bench prints `analog_power_uw` and gives `power_uw` only when the controller flow has written `build/controller/power_uw.txt`. That flow does not exist yet.
 
 ## Ports
@@ -98,14 +98,14 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 ## Speed
 
-Wall time of each whole-interpolator run in the CI run of the table above, with eight single-thread runs on eight cores; ngspice's CPU time was about 90% of it (read from `ps` during the run):
+Wall time of each whole-interpolator run in the CI run of the table above, with eight single-thread runs on eight cores; ngspice's CPU time was 90 to 97% of it (read from `ps` during the runs). The figures are from the run of 51e8750 unless named:
 
 | Bench | Simulated | Wall time at tt | At fast | At slow |
 |---|---|---|---|---|
-| tone | 609 us (2 + 30 + 200 Fs periods and start-up) | 57 min (an earlier CI run of the same deck with 40 fewer MOS devices, unloaded by other work) to 75 min | 72 min | stopped after 4 min |
-| stopband | 609 us | 73 min | 69 min | stopped after 1 min |
-| calibrate | 205.5 us | 15 min a sample | 17 min a sample | stopped |
+| tone | 609 us (2 + 30 + 200 Fs periods and start-up) | 72 min (75 min in the run that shared the cores) | 69 min | stopped after 4 min |
+| stopband | 609 us | 69 min | 67 min | stopped after 1 min |
+| calibrate | 205.5 us | 15 to 20 min a sample | 17 min a sample | stopped |
 
-The block benches take seconds each: stability 5 s, overlap, trim and noise 4 s each, bias 4 s, tgate 2 s, comparator 12 s, level_shift 29 s, ota_buf 41 s, ota_int 56 s (`signoff sim` at tt, one run at a time). The whole of `make test` took 58 minutes in one clean-clone run and 76 in another, in which scratch runs shared the cores.
+The block benches take seconds each: stability 5 s, overlap, trim and noise 4 s each, bias 4 s, tgate 2 s, comparator 12 s, level_shift 29 s, ota_buf 41 s, ota_int 56 s (`signoff sim` at tt, one run at a time). The whole of `make test` took 72.5 minutes on a clean clone of 51e8750, 76 minutes for 2aa9732 while scratch runs shared the cores, and 58 minutes for an earlier commit with 40 fewer MOS devices (simulation-speed.md).
 
-The tone run is about four times its 15-minute budget. The tone deck at tt writes about 560 time points per Fs period, where the plan assumed 220; about 40 of them fall in each tick in which the controller's outputs switch, and 82% of the time goes to evaluating the 558 MOS models. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md`.
+The tone run is about 4.5 times its 15-minute budget. The tone deck at tt writes about 560 time points per Fs period, where the plan assumed 220; about 40 of them fall in each tick in which the controller's outputs switch, and 82% of the time goes to evaluating the 558 MOS models. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md`.

@@ -18,9 +18,10 @@ Each from sample 1 at tt, the whole calibrate deck, one change against that CI r
 | abstol back to the default 1e-12 | -4.90 mV | +4.15 mV | 36 |
 | reference current from t = 0, no 1 pF line | -4.52 mV | +36.86 mV | 56 |
 | vddl ramping with vdd over 1 us | -2.47 mV | -33.93 mV | 11 |
+| co-simulation as in the first cut: 1 ps Verilog unit, 1 ns output delay | -13.27 mV | -0.52 mV | 40 |
 
-None of these bench settings is the cause: each leaves a wrong code, and the code moves far with a change that should not touch the search. The offset before calibration also moves by a few millivolts with them. A comparator that decides against a 14 mV input points at its auto-zero or offset storage holding a value that depends on the recent history of vout, which these changes move.
+The bench settings are not the cause: each leaves a wrong code. The co-simulation timing is: with the controller's outputs issued half a tick after each rising clock edge, as in the first cut, the same sample calibrates to -0.52 mV, and the offset before calibration is -13.3 mV rather than -2.2 mV. That run printed no time reversal in its 205.5 us. With the 10 ns Verilog unit and the 40 ns output delay (cosim-time-unit.md), the outputs come 1.05 ticks after the edge, and in the calibrate bench, where the comparator's output wakes the co-simulation between clock edges, the sync period varied by up to 0.22 tick. The lag of each output then depends on the call that delivered its edge, so controls that should move together can be a fraction of a tick apart, and the analog state differs even before the search begins.
 
 ## Fix
 
-Not found yet. The next runs are the comparator bench with the input history of the search (a step of +24 mV, then +14 mV, across an auto-zero), and the calibrate run with the comparator's preamplifier outputs and storage nodes saved. The rows offset_calibrated and calibration_time stay pending.
+Not made yet. The co-simulation must issue every output at one fixed lag after its clock edge and still keep Icarus inside the bridge's tolerance when ngspice rejects a step: the next attempt is the 1 ps unit with the 40 ns delay, whose lag is exact, run over a whole tone and calibrate run to count reversals. The rows offset_calibrated and calibration_time stay pending.

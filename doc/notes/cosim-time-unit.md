@@ -17,8 +17,12 @@ A first fix, a 10 ns Verilog unit alone, silenced the reversals but stopped the 
 
 ## Fix
 
-- The controller model in the benches has `delay=40n`, more than the half tick between a rising edge and the call that delivers it. Each output is then issued 40 ns after that falling edge, directly, and d_cosim never cuts a step. All outputs keep one fixed lag of 1.05 ticks after the rising edge, so the phases keep their non-overlap: in a 12 us tone run at tt, sync rose at ticks 65.053, 101.053 and 137.053.
+- The controller model in the benches has `delay=40n`, more than the half tick between a rising edge and the call that delivers it. Each output is then issued 40 ns after that falling edge, directly, and d_cosim never cuts a step. In a 12 us tone run at tt, all outputs kept one lag of 1.05 ticks after the rising edge: sync rose at ticks 65.053, 101.053 and 137.053. Longer runs showed that the lag is not always fixed (below).
 - The co-simulation wrapper sets `timescale 10ns / 10ns`, which the controller inherits (the RTL carries no timescale), and the benches that co-simulate the controller cap the step at 10 ns (`tran 10n T 0 10n`). A step that ngspice still rejects at a falling edge sends Icarus back by at most 10 ns, inside the bridge's tolerance of one unit.
 - The first sync edge now comes at 29.05 ticks instead of 28.5; the stimulus generator times the DAC from that figure.
 
 Runs: 12 us of the tone deck at tt, slow and fast with the new settings printed no reversal and ran to the end; the whole runs are in the README's speed table.
+
+## Cost found later
+
+The fix holds the reversals off, but the lag of each output is not fixed when something other than the clock wakes the co-simulation: in the calibrate bench the sync period varied by up to 0.22 tick, and the calibration search ended on wrong codes where the first cut's timing calibrated the same sample to -0.52 mV (calibration-search.md). The tone bench's sync period varied by up to 0.12 tick. The sampling in the post scripts accepts a spread of 0.3 tick, but the circuit's own behaviour changes, so this fix is not the last one.

@@ -40,4 +40,4 @@ What was cut:
 - Points per Fs period: the 40 ns output delay removed the step cuts after every output change (17% fewer accepted points).
 - reltol back to 1e-3 (2.5 times faster than 1e-4): 1e-4 stopped the slow corner at the same edge as 1e-3 (corner-convergence.md), so it bought nothing there.
 
-The tone run is still about four times its 15-minute budget: the README's speed table gives the time of each whole-interpolator run of the last CI run (about 61 CPU minutes for tone at tt, 130485 time points, 560 per Fs period). The plan's estimate of about 220 time points per Fs period assumed quiet ticks; an edge tick alone costs about 40 here, and there are about a dozen a period.
+The tone run is still about 4.5 times its 15-minute budget: the README's speed table gives the time of each whole-interpolator run of the last CI run (about 70 CPU minutes for tone at tt, 130485 time points, 560 per Fs period). The plan's estimate of about 220 time points per Fs period assumed quiet ticks; an edge tick alone costs about 40 here, and there are about a dozen a period.

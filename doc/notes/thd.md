@@ -10,4 +10,4 @@ Against H'(z) on the same input samples, with the gain fitted out, the output of
 
 ## Fix
 
-Not found yet. The budget's candidates are the node's junction capacitance against vout, the buffer's input pairs, and the integrators. The accumulator bench, which takes the loop out, gave a straight-line deviation of 2.6 to 2.9 mV from single samples at tt and slow, a third of the bow; the next step is that bench at tt with the present pads, then the loop alone with ideal-charge readout. The row thd stays pending.
+Not found yet. The first whole tone run, at -54.1 dBc, had the controller's outputs half a tick after each clock edge; the calibrate runs (calibration-search.md) show that the present co-simulation timing changes the analog state, so the tone run with the first cut's timing is the first check. The budget's candidates are the node's junction capacitance against vout, the buffer's input pairs, and the integrators. The accumulator bench, which takes the loop out, gave a straight-line deviation of 2.6 to 2.9 mV from single samples at tt and slow, a third of the bow; the next step is that bench at tt with the present pads, then the loop alone with ideal-charge readout. The row thd stays pending.
