@@ -24,4 +24,4 @@ The bench settings are not the cause: each leaves a wrong code. The co-simulatio
 
 ## Fix
 
-Not made yet. The co-simulation must issue every output at one fixed lag after its clock edge and still keep Icarus inside the bridge's tolerance when ngspice rejects a step: the next attempt is the 1 ps unit with the 40 ns delay, whose lag is exact, run over a whole tone and calibrate run to count reversals. The rows offset_calibrated and calibration_time stay pending.
+Not made yet. The co-simulation must deliver every output at one fixed lag after its clock edge and still keep Icarus inside the bridge's tolerance when ngspice rejects a step: the next attempt is the 1 ps unit with the 40 ns delay, whose lag is exact, run over a whole tone and calibrate run to count reversals. The rows offset_calibrated and calibration_time stay pending.

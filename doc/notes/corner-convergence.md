@@ -18,7 +18,7 @@ Three causes, each found by cutting the tone deck at slow to a few microseconds 
 
 ## Still open at slow
 
-The stops at slow are not understood yet. They come at edges of the controller's outputs, at -40 C only, and which edge stops a run changes with anything that moves the time points. We recorded each attempt on the tone deck at slow (scratch runs, reltol 1e-3 unless named):
+The stops at slow are not understood yet. They come at edges of the controller's outputs, at -40 C only, and which edge stops a run changes with anything that moves the time points. Each attempt on the tone deck at slow (scratch runs, reltol 1e-3 unless named):
 
 | Attempt | Run | Outcome |
 |---|---|---|

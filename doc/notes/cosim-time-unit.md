@@ -6,7 +6,7 @@ With the controller compiled at `timescale 1ns / 1ps` and d_cosim's default outp
 
 ## Cause
 
-We read the times of all 136 reversals of the tone run at tt and the accumulator run at slow: every one sat on a falling edge of the master clock, and each went back by 0 to 8 ns, less than the largest step of those runs (10 ns). Reading ngspice's d_cosim and its Icarus bridge gave the mechanism:
+The times of all 136 reversals of the tone run at tt and the accumulator run at slow, read from their logs, show that every one sat on a falling edge of the master clock, and each went back by 0 to 8 ns, less than the largest step of those runs (10 ns). Reading ngspice's d_cosim and its Icarus bridge gave the mechanism:
 
 - d_cosim hands Icarus an input only when ngspice next calls the instance, and the next call after a rising clock edge is the falling edge, half a tick (36 ns) later. Icarus then acts on the rising edge and advances to the falling edge.
 - With a 1 ns output delay, the outputs are 35 ns late, so d_cosim cuts the analog step back to make them appear near the rising edge. The step that ngspice retries lies behind the time that Icarus has reached, and the bridge reports a reversal whenever the gap exceeds one Verilog precision unit (1 ps).

@@ -1,6 +1,6 @@
 # CPU time of the whole-interpolator runs
 
-The budget is 15 CPU minutes for a tone run (about 253 Fs periods, 661 us). We recorded each attempt to cut time points. Every figure below comes from the tone bench cut to 12 us at tt, with the controller co-simulated.
+The budget is 15 CPU minutes for a tone run (about 253 Fs periods, 661 us). Each attempt to cut time points is recorded below. Every figure below comes from the tone bench cut to 12 us at tt, with the controller co-simulated.
 
 | Attempt | Time points per Fs period | CPU per Fs period | Sample error against reltol 1e-4 |
 |---|---|---|---|
