@@ -2,7 +2,7 @@
 
 ## Failure
 
-With the 13.824 MHz clock as an XSPICE `d_osc` and no supply ramp, the first whole-interpolator run at tt printed "time reversal in Icarus Shim VPI" at several clock edges and crawled (1.8 us of simulated time in two minutes). We then moved the clock into the co-simulated Verilog as `always #(half period) clk = ~clk`. The reversals stopped, but every tick with an output change cost about 200 time points, and the bridged outputs toggled three times at one instant (`phi1` rose, fell and rose at 28.53 ticks).
+With the 13.824 MHz clock as an XSPICE `d_osc` and no supply ramp, the first whole-interpolator run at tt printed "time reversal in Icarus Shim VPI" at several clock edges and crawled (1.8 us of simulated time in two minutes). The clock then moved into the co-simulated Verilog as `always #(half period) clk = ~clk`. The reversals stopped, but every tick with an output change cost about 200 time points, and the bridged outputs toggled three times at one instant (`phi1` rose, fell and rose at 28.53 ticks).
 
 ## Cause
 

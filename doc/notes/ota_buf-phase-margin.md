@@ -10,4 +10,4 @@ The buffer part of the stability testbench at tt showed it: `buffer_pm_deg = 48.
 
 RZ was lengthened to rppd 1/55 (about 14 kOhm), which places the zero close to the second pole. The margin is now 79, 88 and 67 degrees at tt, slow and fast.
 
-A longer resistor (rppd 1/65, about 17 kOhm) gave more margin at fast (72 degrees) but lifted the crossover to 14 MHz at slow and lengthened the 0.01% settling there from about 400 to 460 ns, because the zero then sits well below the crossover and leaves a slow pole-zero doublet. We kept 1/55 as the balance between the fast-corner margin and the slow-corner settling.
+A longer resistor (rppd 1/65, about 17 kOhm) gave more margin at fast (72 degrees) but lifted the crossover to 14 MHz at slow and lengthened the 0.01% settling there from about 400 to 460 ns, because the zero then sits well below the crossover and leaves a slow pole-zero doublet. 1/55 stays, as the balance between the fast-corner margin and the slow-corner settling.

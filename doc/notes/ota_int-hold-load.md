@@ -6,7 +6,7 @@ The first cut used one OTA (about 32 uA, Cc 1.4 pF, nulling resistor about 8 kOh
 
 ## Cause
 
-The two loads differ by about a factor of eight. A cell sized for the 8.4 pF hold needs a larger output stage, a larger Cc and a nulling zero near the load pole. We tried that cell in both places (30 uA output stage, Cc 2.4 pF, about 13 kOhm). It met the margin, but in integrator 1 the nulling zero sits below the output pole of the light load and leaves a slow doublet. A 0.6 V step then settled to 0.01% in 740 to 790 ns over the three corners, against about 700 ns.
+The two loads differ by about a factor of eight. A cell sized for the 8.4 pF hold needs a larger output stage, a larger Cc and a nulling zero near the load pole. That cell was tried in both places (30 uA output stage, Cc 2.4 pF, about 13 kOhm). It met the margin, but in integrator 1 the nulling zero sits below the output pole of the light load and leaves a slow doublet. A 0.6 V step then settled to 0.01% in 740 to 790 ns over the three corners, against about 700 ns.
 
 ## Fix
 

@@ -1,6 +1,6 @@
 # Transmission gate sizes and on-resistance
 
-We use three sizes of the same CMOS transmission gate. Each has its NMOS gate on `en`, its PMOS gate on `enb`, and its bulks on `vss` and `vdd`. The PMOS is about three times wider than the NMOS because it carries the upper half of the signal range alone at slow, where the NMOS has little overdrive above 1.8 V.
+Three sizes of the same CMOS transmission gate serve here. Each has its NMOS gate on `en`, its PMOS gate on `enb`, and its bulks on `vss` and `vdd`. The PMOS is about three times wider than the NMOS because it carries the upper half of the signal range alone at slow, where the NMOS has little overdrive above 1.8 V.
 
 | Cell | NMOS W/L (um) | PMOS W/L (um) | Use |
 |---|---|---|---|
