@@ -19,9 +19,11 @@ Each from sample 1 at tt, the whole calibrate deck, one change against that CI r
 | reference current from t = 0, no 1 pF line | -4.52 mV | +36.86 mV | 56 |
 | vddl ramping with vdd over 1 us | -2.47 mV | -33.93 mV | 11 |
 | co-simulation as in the first cut: 1 ps Verilog unit, 1 ns output delay | -13.27 mV | -0.52 mV | 40 |
+| 1 ps Verilog unit with the 40 ns output delay | -13.42 mV | -0.74 mV | 40 |
+| the same, sample 3 | -24.42 mV | +0.20 mV | 48 |
 
 The bench settings are not the cause: each leaves a wrong code. The co-simulation timing is: with the controller's outputs issued half a tick after each rising clock edge, as in the first cut, the same sample calibrates to -0.52 mV, and the offset before calibration is -13.3 mV rather than -2.2 mV. That run printed no time reversal in its 205.5 us. With the 10 ns Verilog unit and the 40 ns output delay (cosim-time-unit.md), the outputs come 1.05 ticks after the edge, and in the calibrate bench, where the comparator's output wakes the co-simulation between clock edges, the sync period varied by up to 0.22 tick. The lag of each output then depends on the call that delivered its edge, so controls that should move together can be a fraction of a tick apart, and the analog state differs even before the search begins.
 
 ## Fix
 
-Not made yet. The co-simulation must deliver every output at one fixed lag after its clock edge and still keep Icarus inside the bridge's tolerance when ngspice rejects a step: the next attempt is the 1 ps unit with the 40 ns delay, whose lag is exact, run over a whole tone and calibrate run to count reversals. The rows offset_calibrated and calibration_time stay pending.
+Not in the design yet. With the 1 ps Verilog unit and the 40 ns output delay, every output has the exact lag of the falling edge plus 40 ns, and samples 1 and 3 at tt calibrated to -0.74 mV and +0.20 mV with no time reversal in their 205.5 us (scratch runs of the CI decks, 19 CPU minutes each). That change goes in once a whole tone run with it has been counted for reversals and the whole CI has run it. Until then the rows offset_calibrated and calibration_time stay pending.
