@@ -42,7 +42,7 @@ Every figure below is from a schematic (xschem leaf cells with junction areas an
 | noise_stretch (.noise estimate) | at most 100 uVrms | 129 | 115 | 149 | noise |
 | images, model_agreement | | no model yet | | | model |
 
-The main-function row function_tt is met at tt. The tone run at tt also gives images 53.3 dB below the tone and an uncalibrated offset of -21.4 mV at preset code 32; the run at fast gives 54.7 dB and -24.9 mV.
+The last signoff line of both runs was SIGNOFF OPEN: every row that failed stands in `signoff/pending`. The main-function row function_tt is met at tt. The tone run at tt also gives images 53.3 dB below the tone and an uncalibrated offset of -21.4 mV at preset code 32; the run at fast gives 54.7 dB and -24.9 mV.
 
 What is not met, and why (each has its note in `doc/notes/` and its row in `signoff/pending`):
 
