@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/autoscip_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: tone build netlist cosim capacitors stimulus check-generated test clean
+.PHONY: tone speed crossings tolerance build netlist cosim search capacitors stimulus check-generated test clean
 
 tone: build
 	$(SIGNOFF) sim signoff/autoscip.toml tone --corner tt
@@ -35,9 +35,35 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # CONTROLLER FOR D_COSIM
 cosim: $(COSIM)
 
-# The wrapper comes first: its 10 ns time unit is inherited by the controller, which has no
+# The wrapper comes first: its 1 ps time unit is inherited by the controller, which has no
 # delays and no timescale of its own, so that inheritance warning is switched off.
 $(COSIM): benches/cosim/autoscip_cosim.sv rtl/autoscip_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+# SOLVER COST
+# The tone deck cut to 24 us at tt. To measure a change, run this target in two clones side by
+# side, the old one and the new, so that both see the same load.
+speed: build
+	$(SIGNOFF) sim benches/speed/speed.toml tone_cut --corner tt --out build/speed
+
+# SOLVER TOLERANCES
+# About 2.5 times the CPU of the tone bench; compare its figures with those of `make tone`.
+tolerance: build
+	$(SIGNOFF) sim benches/tolerance.toml tone --corner tt --out build/tolerance
+
+# CROSSINGS
+BLOCK_BENCHES := stability overlap trim noise ota_int ota_buf bias comparator level_shift tgate accumulator
+
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner ss_hot,ff_low_hot,ff_cold,tt_wcs,tt_bcs -j 4 --out build/crossings/ranges
+	$(SIGNOFF) sim benches/crossings.toml level_shift --corner sf_cold,fs_cold --out build/crossings/shifters
+
+# OFFSET SEARCH AGAINST A COMPARATOR MODEL
+search: build/search/search.vvp
+	vvp -n $<
+
+build/search/search.vvp: benches/search.sv rtl/autoscip_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
@@ -48,7 +74,6 @@ capacitors: $(VENV)/ready
 stimulus: $(VENV)/ready
 	$(PYTHON) -m autoscip.stimulus tone tests/cases/tone_dac.inc
 	$(PYTHON) -m autoscip.stimulus stopband tests/cases/stopband_dac.inc
-	$(PYTHON) -m autoscip.stimulus ramp tests/cases/ramp_dac.inc
 
 # CI
 test: build

@@ -36,6 +36,8 @@ cload_single outs 0 5p
 ccomparator_single outs 0 20f
 
 .save v(out) v(outs) i(vsupply) i(vsupply_trim)
+.save v(x1.f1) v(x1.f2) v(x1.o1) v(x1.o2) v(x1.g1) v(x1.g2)
+.save v(x3.f2) v(x3.o2)
 .tran 0.5n 9u
 
 .control
@@ -81,6 +83,24 @@ while k < 2
   let single[k] = (last - t0)*1e9
   let k = k + 1
 end
+
+* INNER NODE SWING
+* Least and greatest voltage of the folding nodes, the cascode outputs and the top source nodes
+* over the four steps of each buffer. The one-pair buffer's figures carry an _one_pair suffix.
+meas tran f1_min_v min v(x1.f1) from=0.99u to=9u
+meas tran f1_max_v max v(x1.f1) from=0.99u to=9u
+meas tran f2_min_v min v(x1.f2) from=0.99u to=9u
+meas tran f2_max_v max v(x1.f2) from=0.99u to=9u
+meas tran o1_min_v min v(x1.o1) from=0.99u to=9u
+meas tran o1_max_v max v(x1.o1) from=0.99u to=9u
+meas tran o2_min_v min v(x1.o2) from=0.99u to=9u
+meas tran o2_max_v max v(x1.o2) from=0.99u to=9u
+meas tran g1_min_v min v(x1.g1) from=0.99u to=9u
+meas tran g2_min_v min v(x1.g2) from=0.99u to=9u
+meas tran f2_min_one_pair_v min v(x3.f2) from=2.99u to=9u
+meas tran f2_max_one_pair_v max v(x3.f2) from=2.99u to=9u
+meas tran o2_min_one_pair_v min v(x3.o2) from=2.99u to=9u
+meas tran o2_max_one_pair_v max v(x3.o2) from=2.99u to=9u
 
 let settle_ns = vecmax(settle)
 let settle_one_pair_ns = vecmax(single)

@@ -10,8 +10,7 @@ rcm vcm_src vcm 100
 
 * BIAS
 xbias1 vdd vss ibias1 ib1 ib2 ib3 ib4 ib5 bias
-xbias2 vdd vss ibias2 ib6 ib7 ibspare1 ibspare2 ibspare3 bias
-vspare1 vdd ibspare1 0
+xbias2 vdd vss ibias2 ib6 ib7 ib8 ibspare2 ibspare3 bias
 vspare2 vdd ibspare2 0
 vspare3 vdd ibspare3 0
 
@@ -24,8 +23,14 @@ xgain2 vdd vss ib2 vcm inn2 out2 ota_int2
 vdiff2 inn2 vcm 0
 cgain2 out2 vcm 0.5p
 
+* RESET
+* Each integrator below starts with its reset switch closed across the feedback capacitor, as
+* at enable, and the switch opens 200 ns before the step. A 1 GH inductor held the operating
+* point in its place until the solver's rshunt option stopped every run at its first step.
+vrst rst 0 pwl(0 {vdd} 1.8u {vdd} 1.802u 0)
+vrst_b rst_b 0 pwl(0 0 1.8u 0 1.802u {vdd})
+
 * INTEGRATOR 1, INTEGRATING PHASE, 0.6 V STEPS
-* The inductor holds the DC operating point and carries no charge in 2 us.
 vidle1 vdd1 0 {vdd}
 vstep3 step3 0 pwl(0 1.5 2u 1.5 2.002u 0.51)
 rsw3 step3 bottom3 2k
@@ -33,7 +38,7 @@ x3 vdd1 vss ib3 vcm n3 o3 ota_int
 cfb3 o3 n3 1.42p
 cin3 n3 bottom3 0.86p
 cload3 o3 vcm 0.47p
-ldc3 o3 n3 1g
+xrst3 n3 o3 rst rst_b vdd vss tgate_wide
 
 vstep4 step4 0 pwl(0 1.5 2u 1.5 2.002u 2.49)
 rsw4 step4 bottom4 2k
@@ -41,7 +46,7 @@ x4 vdd vss ib4 vcm n4 o4 ota_int
 cfb4 o4 n4 1.42p
 cin4 n4 bottom4 0.86p
 cload4 o4 vcm 0.47p
-ldc4 o4 n4 1g
+xrst4 n4 o4 rst rst_b vdd vss tgate_wide
 
 * INTEGRATOR 2, INTEGRATING PHASE, 0.6 PC INTO THE SUMMING NODE
 vidle2 vdd2 0 {vdd}
@@ -50,22 +55,52 @@ x5 vdd2 vss ib5 vcm n5 o5 ota_int2
 cfb5 o5 n5 1.0p
 cin5 n5 vcm 0.2p
 cload5 o5 vcm 1.0p
-ldc5 o5 n5 1g
+xrst5 n5 o5 rst rst_b vdd vss tgate_wide
 
 iq6 n6 0 pwl(0 0 2u 0 2.001u 60u 2.010u 60u 2.011u 0)
 x6 vdd vss ib6 vcm n6 o6 ota_int2
 cfb6 o6 n6 1.0p
 cin6 n6 vcm 0.2p
 cload6 o6 vcm 1.0p
-ldc6 o6 n6 1g
+xrst6 n6 o6 rst rst_b vdd vss tgate_wide
 
-* INTEGRATOR 2, HOLD, 8.4 PF OF BRANCHES KICKED BY 0.6 V
-vstep7 step7 0 pwl(0 1.5 2u 1.5 2.002u 2.1)
-rsw7 step7 bottom7 2k
-x7 vdd vss ib7 vcm n7 o7 ota_int2
-cfb7 o7 n7 1.0p
-cload7 o7 bottom7 8.4p
-ldc7 o7 n7 1g
+* INTEGRATOR 2, HOLD, INTO THE REAL Y BRANCHES
+* The second integrator holds 0.6 V above vcm (x7) and 0.6 V below it (x8), set by 0.6 pC into
+* its summing node once the reset has opened, and drives the polyphase networks' Y branches
+* through their own switches. The X branches sample a quiet v1 from 100 Ohm, and each bus
+* carries its accumulator pad.
+.include ../spice/capacitors.spice
+.include ../spice/polyphase.spice
+.param tick={1/13.824e6} period={36*tick} start=0 edge=1n
+.include phases.inc
+* The branches return their charge to a vcm of their own, so that its kicks stay out of the
+* settling tests above.
+vcm_hold_src vcm_hold_source 0 1.5
+rcm_hold vcm_hold_source vcm_hold 100
+vquiet quiet 0 1.5
+rquiet quiet v1_quiet 100
+
+iq7 n7 0 pwl(0 0 1.9u 0 1.901u 60u 1.910u 60u 1.911u 0)
+x7 vdd vss ib7 vcm_hold n7 o7 ota_int2
+xcd7 n7 o7 cap_d
+xrst7 n7 o7 rst rst_b vdd vss tgate_wide
+xpoly7 vdd vss vcm_hold v1_quiet o7 bus7_0 bus7_1 bus7_2
++ k_s0 k_s0_b k_s1 k_s1_b k_s2 k_s2_b k_s2e k_s2e_b k_s2o k_s2o_b k_t0 k_t0_b k_t1 k_t1_b k_t2 k_t2_b
++ k_t0e k_t0e_b k_t0o k_t0o_b k_t1e k_t1e_b k_t1o k_t1o_b polyphase
+xpad7_0 bus7_0 vcm_hold cap_pad0
+xpad7_1 bus7_1 vcm_hold cap_pad1
+xpad7_2 bus7_2 vcm_hold cap_pad2
+
+iq8 0 n8 pwl(0 0 1.9u 0 1.901u 60u 1.910u 60u 1.911u 0)
+x8 vdd vss ib8 vcm_hold n8 o8 ota_int2
+xcd8 n8 o8 cap_d
+xrst8 n8 o8 rst rst_b vdd vss tgate_wide
+xpoly8 vdd vss vcm_hold v1_quiet o8 bus8_0 bus8_1 bus8_2
++ k_s0 k_s0_b k_s1 k_s1_b k_s2 k_s2_b k_s2e k_s2e_b k_s2o k_s2o_b k_t0 k_t0_b k_t1 k_t1_b k_t2 k_t2_b
++ k_t0e k_t0e_b k_t0o k_t0o_b k_t1e k_t1e_b k_t1o k_t1o_b polyphase
+xpad8_0 bus8_0 vcm_hold cap_pad0
+xpad8_1 bus8_1 vcm_hold cap_pad1
+xpad8_2 bus8_2 vcm_hold cap_pad2
 
 .control
 dc vdiff1 -20m 20m 5u
@@ -84,28 +119,35 @@ let swing2_low_v = vecmin(v(out2))
 let swing2_high_v = vecmax(v(out2))
 print a0_int2_min_db swing2_low_v swing2_high_v
 
-tran 0.5n 3.4u
+tran 0.5n 9u
 meas tran idle1 avg i(vidle1) from=1u to=2u
 meas tran idle2 avg i(vidle2) from=1u to=2u
 meas tran tail1 avg v(x3.tail) from=1u to=2u
 meas tran tail2 avg v(x5.tail) from=1u to=2u
 let supply_ua = -idle1 * 1e6
 let supply_int2_ua = -idle2 * 1e6
-let tail_vsd_v = {vdd} - tail1
-let tail_int2_vsd_v = {vdd} - tail2
-print supply_ua supply_int2_ua tail_vsd_v tail_int2_vsd_v
+* The supply is read from its node, because {vdd} in a control line names the node's vector.
+let supply_v = mean(v(vdd1))
+let tail_vsd_v = supply_v - tail1
+let tail_int2_vsd_v = supply_v - tail2
+let power_uw = (supply_ua + supply_int2_ua) * supply_v
+print supply_ua supply_int2_ua tail_vsd_v tail_int2_vsd_v power_uw
 
-let last = length(time) - 1
-let error3 = abs(v(o3) - v(o3)[last])
-let error4 = abs(v(o4) - v(o4)[last])
-let error5 = abs(v(o5) - v(o5)[last])
-let error6 = abs(v(o6) - v(o6)[last])
-let error7 = abs(v(o7) - v(o7)[last])
-meas tran done3 when error3=60u cross=last
-meas tran done4 when error4=60u cross=last
-meas tran done5 when error5=60u cross=last
-meas tran done6 when error6=60u cross=last
-meas tran done7 when error7=60u cross=last
+* SETTLING
+* With no DC path the summing node's junction leakage makes each output drift, by about
+* 90 uV/us at fast, so the settled value is the straight line through two late points.
+let k = 3
+while k < 7
+  meas tran late_a find v(o$&k) at=2.9u
+  meas tran late_b find v(o$&k) at=3.39u
+  let slope = (late_b - late_a) / 0.49u
+  let error$&k = abs(v(o$&k) - late_a - slope * (time - 2.9u))
+  let k = k + 1
+end
+meas tran done3 when error3=60u cross=last from=2u to=3.39u
+meas tran done4 when error4=60u cross=last from=2u to=3.39u
+meas tran done5 when error5=60u cross=last from=2u to=3.39u
+meas tran done6 when error6=60u cross=last from=2u to=3.39u
 meas tran step3 find v(o3) at=3.39u
 meas tran step4 find v(o4) at=3.39u
 meas tran step5 find v(o5) at=3.39u
@@ -114,8 +156,23 @@ let settle_up_ns = (done3 - 2u) * 1e9
 let settle_down_ns = (done4 - 2u) * 1e9
 let settle_int2_up_ns = (done5 - 2u) * 1e9
 let settle_int2_down_ns = (done6 - 2u) * 1e9
-let settle_int2_hold_ns = (done7 - 2u) * 1e9
 print step3 step4 step5 step6
-print settle_up_ns settle_down_ns settle_int2_up_ns settle_int2_down_ns settle_int2_hold_ns
+print settle_up_ns settle_down_ns settle_int2_up_ns settle_int2_down_ns
+
+* HOLD ERROR
+* v2 just before the copies stop sampling (tick 15 of the third period), against its
+* held value half a tick before s2 connects y2 (tick 13).
+let tick = 1/(36*384e3)
+let held_at = 3*36*tick + 12.5*tick
+let sampled_at = 3*36*tick + 14.9*tick
+meas tran held_high find v(o7) at=$&held_at
+meas tran sampled_high find v(o7) at=$&sampled_at
+meas tran held_low find v(o8) at=$&held_at
+meas tran sampled_low find v(o8) at=$&sampled_at
+let hold_high_v = held_high
+let hold_low_v = held_low
+let hold_error_high_mv = abs(sampled_high - held_high)*1e3
+let hold_error_low_mv = abs(sampled_low - held_low)*1e3
+print hold_high_v hold_low_v hold_error_high_mv hold_error_low_mv
 .endc
 .end

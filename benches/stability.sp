@@ -1,5 +1,8 @@
 autoscip stability: integrator OTAs in their worst feedback phases, buffer as a follower into 5 pF
 
+.include ../spice/capacitors.spice
+.include ../spice/polyphase.spice
+
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -46,12 +49,24 @@ cload2i out2i vcm 1.0p
 rdc2i n2i vcm 1t
 
 * INTEGRATOR 2, HOLD
+* Ticks 13 and 14, where y0, y1, y2 and one copy each of y3 and y4 sample v2 through their
+* switches: the polyphase networks with their controls held in that state, and their pads.
 x2h vdd vss ib4 vcm g2h out2h ota_int2
 l2h out2h g2h 1g
 c2h test g2h 1
 cfb2h out2h n2h 1.0p
-cload2h out2h vcm 8.4p
 rdc2h n2h vcm 1t
+vhold_on hold_on 0 {vdd}
+vhold_off hold_off 0 0
+vquiet quiet 0 1.5
+rquiet quiet v1_quiet 100
+xpoly2h vdd vss vcm v1_quiet out2h bus2h_0 bus2h_1 bus2h_2
++ hold_on hold_off hold_on hold_off hold_on hold_off hold_on hold_off hold_off hold_on
++ hold_off hold_on hold_off hold_on hold_off hold_on
++ hold_off hold_on hold_off hold_on hold_off hold_on hold_off hold_on polyphase
+xpad2h_0 bus2h_0 vcm cap_pad0
+xpad2h_1 bus2h_1 vcm cap_pad1
+xpad2h_2 bus2h_2 vcm cap_pad2
 
 
 * BUFFER BIAS

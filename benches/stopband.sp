@@ -12,9 +12,8 @@ autoscip stopband: 1.92 kHz and 76.8 kHz at 0.5 Vpp each, calibration skipped at
 
 .control
 save v(sync_out) v(vin) v(xdut.xloop.vin_loop) v(vcm) v(vout) i(vdd) i(vddl)
-* The largest step, 10 ns, is the co-simulation's time unit: a rejected step then never
-* sends Icarus back by more than the one unit that its bridge tolerates (cosim-time-unit note).
-tran 10n 609u 0 10n
+* The largest step stays at 10 ns, because 20 ns moved the output samples by 0.47 mV.
+tran 10n 218.5u 0 10n
 wrdata stopband.txt v(sync_out) v(vin) v(xdut.xloop.vin_loop) v(vcm) v(vout) i(vdd) i(vddl)
 rusage cputime
 .endc

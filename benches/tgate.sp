@@ -46,5 +46,12 @@ let ron_tgate_2v2_kohm = -0.01/i(vbranch)/1000
 let ron_tgate_node_2v2_kohm = -0.01/i(vnode)/1000
 let ron_tgate_wide_2v2_kohm = -0.01/i(vwide)/1000
 print ron_tgate_2v2_kohm ron_tgate_node_2v2_kohm ron_tgate_wide_2v2_kohm
+
+* WORST OVER THE SWING
+dc va 0.8 2.2 0.05
+let ron_tgate_max_kohm = vecmax(-0.01/i(vbranch)/1000)
+let ron_tgate_node_max_kohm = vecmax(-0.01/i(vnode)/1000)
+let ron_tgate_wide_max_kohm = vecmax(-0.01/i(vwide)/1000)
+print ron_tgate_max_kohm ron_tgate_node_max_kohm ron_tgate_wide_max_kohm
 .endc
 .end

@@ -100,7 +100,8 @@ whose parts are not built yet, are listed as coming with those parts.
      - A planted capacitor fault on a Y branch would not be caught by the images row.
      - One unit short on a Y branch leaves the images at 44 to 51 dB.
      - moderate
-     - The planted capacitor fault removes a unit from an X branch.
+     - The planted images fault leaves the padding capacitor of one output phase unconnected
+       instead (finding 19).
      - comes with the real-number model.
    * - 14
      - No port tells the DAC or the next stage where the Fs period and the output slots begin.
@@ -110,10 +111,149 @@ whose parts are not built yet, are listed as coming with those parts.
      - The controller drives ``sync`` (high in ticks 0 to 12). The DAC may move only in ticks
        16 to 30 and output slot l is valid at tick 24 + 12 l, both counted from sync.
      - tone, stopband and calibrate post scripts take every sample from sync alone and fail
-       when the DAC moves outside its window.
+       when the DAC moves outside its window or the sync period spreads by more than 0.01 tick.
    * - 15
      - The power row leaves out the controller, which exists only in co-simulation.
      - Analog at 640 uW passes while the chip draws 660 uW with 20 uW of logic.
      - moderate
      - The routed controller's power at 1.2 V and 13.824 MHz is to be added to ``power_uw``.
      - not built yet: the controller flow comes later, and the row stays pending until then.
+
+Review of the revised plan
+--------------------------
+
+After the first cut the plan was revised (whole-unit capacitors, the half-LSB cell, a fixed
+co-simulation lag, sampling windows for the polyphase copies) and a row was added for the drawn
+loop. One reviewer read the revised plan with the landed design package and reported the
+findings below, each rechecked on the package.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 8 24 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - CI does not fit its budget once the slow runs finish.
+     - Six 609 us runs and fifteen calibrate samples at about 7 s per simulated us pack to about
+       119 minutes on 8 cores, longest first.
+     - serious
+     - CI is budgeted as packed finishing time. The stopband bench fits its two tones by least
+       squares over 50 Fs periods and simulates 218.5 us instead of 609 us.
+     - ``tests/test_measure.py`` (fit against the coherent figure, factor 2, short record,
+       third tone); CI wall time in the README; ``make speed`` for the solver cost.
+   * - 17
+     - A 0.5 V step of the loop from vcm never swings the integrators both ways.
+     - An OTA clipping 0.4 V above vcm at slow passes that row and every tone row.
+     - serious
+     - The loop row steps the input from 1.0 to 2.0 V and back.
+     - ``loop_step`` bench on the loop alone, at every corner.
+   * - 18
+     - A loop row at -40 dB admits 1.2% of error in G or C.
+     - G 1% off gives -41.7 dB and -0.087 dB of gain at 1.92 kHz.
+     - moderate
+     - The row is at -46 dB, and the reference recursion and the sampling get tests.
+     - ``tests/test_step.py``; ``loop_step`` bench.
+   * - 19
+     - An X branch one unit short is no usable images fault.
+     - Depending on the unit and the branch it leaves the images between 39.6 and 68.8 dB.
+     - serious
+     - The padding capacitor of one output phase left unconnected (31.5 to 34.4 dB at 25 fF).
+     - comes with the real-number model.
+
+Review of the first cut
+-----------------------
+
+A review of the landed first cut read its netlists, controller, testbenches and measurement code
+and ran short testbenches at tt and slow. Each finding, its fix and the run that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 8 24 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The calibration leaves the residual between -1.5 and -0.5 LSB.
+     - The half-LSB cell raised vout during a search that settles from below; 35 of 217 offsets
+       missed 2 mV at the tt LSB.
+     - serious
+     - The cell is off during the search and on after it.
+     - ``search`` bench in Icarus: 201 offsets at three LSBs, residual within 0.485 LSB.
+   * - 21
+     - The co-simulated controller's output lag changes from period to period.
+     - Sync rose 0 to 10.7 ns late over a tone run; one slot sample landed in the next edge's
+       glitch, 7.5 mV off.
+     - serious
+     - A 1 ps co-simulation unit with the 40 ns output delay; samples half a tick before each
+       switch opens; the sync spread printed and bounded.
+     - ``sync_spread_ticks`` of every whole-interpolator bench (0.0006 tick in the tone run at
+       tt); ``tests/test_measure.py``.
+   * - 22
+     - A step of about 2.5 mV in the accumulator's transfer near a node level of 1.27 V.
+     - On its own it gives THD of -51.5 to -54.6 dBc, mostly HD3.
+     - serious
+     - Cause found: the buffer is still slewing when the two-tick node reset opens. The fix in
+       the buffer is open.
+     - accumulator bench ``linearity_error_mv`` (61 levels of 20 mV, the real second
+       integrator holding v2).
+   * - 23
+     - The second integrator has not settled when the Y copies sample it.
+     - v2 off by -4.4 and +6.4 mV at tick 15: HD2 of -60.9 dBc and +0.9% of gain.
+     - serious
+     - The delayed copies sample over ticks 1 to 14. y2 alone still kicks v2 at tick 13.
+     - ``ota_int`` bench ``hold_error_high_mv`` and ``hold_error_low_mv`` with the real Y
+       branches; stability bench loaded by the real branches in hold.
+   * - 24
+     - The slow runs stop inside the buffer.
+     - The folding node f2 went 0.26, 2.40, 0.33 V in 70 ns before the stop at 43.4 us.
+     - serious
+     - Open. Diode clamps on the folding nodes held f2 under 0.93 V but stopped the tt run at
+       1.5 us, so they were withdrawn; with them the slow runs stopped at other output edges.
+     - ``ota_buf`` bench ``f2_max_v`` (row buffer_fold_swing).
+   * - 25
+     - Testbenches that no row uses never run in CI, and the ota_int testbench stopped.
+     - The ota_int transient stopped at its first step with rshunt.
+     - moderate
+     - Every block testbench has rows of the project's own; the ota_int testbench holds its
+       operating point with reset switches instead of inductors.
+     - the rows of the configuration; the run's report.
+   * - 26
+     - Swapped output phases pass the tests.
+     - Slots 0 and 1 swapped gave -41.4 dB of track error and passed; so did a flipped
+       interpolation sign in the edge finder.
+     - moderate
+     - A test with a fixed plateau in each slot and the sequence typed in, and one with a
+       typed-in edge time.
+     - ``tests/test_measure.py``.
+   * - 27
+     - Capacitors are single squares, not units.
+     - The perimeter term makes a 0.85-unit square 1.4% off its area ratio.
+     - serious
+     - Every coefficient is a whole number of one unit cell, the unit and scale chosen by the
+       package.
+     - ``tests/test_design.py``; ``make capacitors`` checked against the committed file.
+   * - 28
+     - ``make`` shows nothing for an hour.
+     - A tone run prints nothing until it ends.
+     - minor
+     - The co-simulated controller writes the simulated time to the run's log every four Fs
+       periods.
+     - the runs' logs.
+   * - 29
+     - The tone record's error wanders, partly numerically.
+     - The mean error per Fs period ran from -7.8 to +11.9 mV, and the last period lay 16.5 mV
+       below the first.
+     - serious
+     - With the fixed co-simulation lag the mean error per period runs from -2.9 to +1.0 mV,
+       the first and the last period within 0.03 mV.
+     - ``make tolerance`` (tone with tenfold tighter tolerances), recorded in the notes.
+

@@ -55,6 +55,7 @@ module autoscip_ctrl (
   logic [6:0] periods;
   logic [2:0] bit_index;
   logic       above;
+  logic       trimmed;   // the search has run since enable
 
   wire running = (state != IDLE);
   wire period_end = (tick == TICKS - 1);
@@ -77,7 +78,9 @@ module autoscip_ctrl (
   end
 
   // CALIBRATION SEQUENCE
-  // Code 31 with the half-LSB cell gives zero shift, so the loop settles untrimmed.
+  // Code 31 with the half-LSB cell gives zero shift, so the loop settles untrimmed. The search
+  // keeps a bit while vout is below vcm and so ends up to one LSB below it; the half-LSB cell is
+  // off during the search and on after it, which centres the residual on zero.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state     <= IDLE;
@@ -85,9 +88,11 @@ module autoscip_ctrl (
       bit_index <= '0;
       trim      <= '0;
       above     <= 1'b0;
+      trimmed   <= 1'b0;
     end else if (!en) begin
       state   <= IDLE;
       periods <= '0;
+      trimmed <= 1'b0;
     end else begin
       if (searching && tick == COMPARE_TICK) above <= ~cmp_n;
 
@@ -123,7 +128,8 @@ module autoscip_ctrl (
           // A trial bit stays only where vout is still below vcm.
           if (above) trim[bit_index] <= 1'b0;
           if (bit_index == 3'd0) begin
-            state <= DONE;
+            state   <= DONE;
+            trimmed <= 1'b1;
           end else begin
             bit_index <= bit_index - 3'd1;
             trim[bit_index-1] <= 1'b1;
@@ -156,11 +162,16 @@ module autoscip_ctrl (
         phi2  <= next >= 16 && next < 28;
         phi2e <= next >= 16 && next < 27;
         rs    <= (next >= 1 && next < 3) || (next >= 13 && next < 15) || (next >= 25 && next < 27);
-        s0    <= next >= 25 || next < 15;
+        // s0 waits for phi2e to open, because a kick of y0 on v2 while A is still on the
+        // second integrator's input leaves a charge that depends on the v2 level.
+        s0    <= next >= 28 || next < 15;
         s1    <= next >= 1 && next < 15;
         s2    <= next >= 13 && next < 15;
-        s2e   <= next >= 13 && next < 15 && !next_odd;
-        s2o   <= next >= 13 && next < 15 && next_odd;
+        // The delayed copies are free from tick 1 of their period, and sampling from then on
+        // leaves the second integrator twelve ticks to settle from their kick, where the two
+        // ticks after s2 alone were too short.
+        s2e   <= next >= 1 && next < 15 && !next_odd;
+        s2o   <= next >= 1 && next < 15 && next_odd;
         t0    <= next >= 16 && next < 24;
         t1    <= next >= 28;
         t2    <= next >= 4 && next < 12;
@@ -179,7 +190,7 @@ module autoscip_ctrl (
   // STATIC CONTROLS
   assign rst_int = (state == IDLE) || (state == RESET);
   assign insel   = (state == DONE);
-  assign half    = (state == SETTLE) || searching;
+  assign half    = (state == SETTLE) || trimmed;
   assign cmp_pd  = !((state == SETTLE) || searching);
   assign done    = (state == DONE);
 

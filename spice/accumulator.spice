@@ -7,9 +7,9 @@
 
 * PADS
 * Each pad tops its phase up to the same node capacitance, so the three phases have one gain.
-xpad0 bus0 vcm cap_cmim w={cap_side*sqrt(c_pad0)} l={cap_side*sqrt(c_pad0)}
-xpad1 bus1 vcm cap_cmim w={cap_side*sqrt(c_pad1)} l={cap_side*sqrt(c_pad1)}
-xpad2 bus2 vcm cap_cmim w={cap_side*sqrt(c_pad2)} l={cap_side*sqrt(c_pad2)}
+xpad0 bus0 vcm cap_pad0
+xpad1 bus1 vcm cap_pad1
+xpad2 bus2 vcm cap_pad2
 
 * NODE
 xreset node vcm rs rs_b vdd vss tgate_node

@@ -12,68 +12,68 @@ xbus1 bus1 vcm s1 s1_b vdd vss tgate
 xbus2 bus2 vcm s2 s2_b vdd vss tgate
 
 * DIRECT BRANCHES
-xcx0 bus0 qx0 cap_cmim w={cap_side*sqrt(c_x0)} l={cap_side*sqrt(c_x0)}
+xcx0 bus0 qx0 cap_x0
 xx0_s qx0 v1 s0 s0_b vdd vss tgate
 xx0_t qx0 vcm t0 t0_b vdd vss tgate
-xcy0 bus0 qy0 cap_cmim w={cap_side*sqrt(c_y0)} l={cap_side*sqrt(c_y0)}
+xcy0 bus0 qy0 cap_y0
 xy0_s qy0 v2 s0 s0_b vdd vss tgate
 xy0_t qy0 vcm t0 t0_b vdd vss tgate
 
-xcx1 bus1 qx1 cap_cmim w={cap_side*sqrt(c_x1)} l={cap_side*sqrt(c_x1)}
+xcx1 bus1 qx1 cap_x1
 xx1_s qx1 v1 s1 s1_b vdd vss tgate
 xx1_t qx1 vcm t1 t1_b vdd vss tgate
-xcy1 bus1 qy1 cap_cmim w={cap_side*sqrt(c_y1)} l={cap_side*sqrt(c_y1)}
+xcy1 bus1 qy1 cap_y1
 xy1_s qy1 v2 s1 s1_b vdd vss tgate
 xy1_t qy1 vcm t1 t1_b vdd vss tgate
 
-xcx2 bus2 qx2 cap_cmim w={cap_side*sqrt(c_x2)} l={cap_side*sqrt(c_x2)}
+xcx2 bus2 qx2 cap_x2
 xx2_s qx2 v1 s2 s2_b vdd vss tgate
 xx2_t qx2 vcm t2 t2_b vdd vss tgate
-xcy2 bus2 qy2 cap_cmim w={cap_side*sqrt(c_y2)} l={cap_side*sqrt(c_y2)}
+xcy2 bus2 qy2 cap_y2
 xy2_s qy2 v2 s2 s2_b vdd vss tgate
 xy2_t qy2 vcm t2 t2_b vdd vss tgate
 
 * DELAYED BRANCHES INTO PHASE 0
-xcx3e px3e qx3e cap_cmim w={cap_side*sqrt(c_x3)} l={cap_side*sqrt(c_x3)}
+xcx3e px3e qx3e cap_x3
 xx3e_ps px3e vcm s2e s2e_b vdd vss tgate
 xx3e_pt px3e bus0 t0e t0e_b vdd vss tgate
 xx3e_qs qx3e v1 s2e s2e_b vdd vss tgate
 xx3e_qt qx3e vcm t0e t0e_b vdd vss tgate
-xcx3o px3o qx3o cap_cmim w={cap_side*sqrt(c_x3)} l={cap_side*sqrt(c_x3)}
+xcx3o px3o qx3o cap_x3
 xx3o_ps px3o vcm s2o s2o_b vdd vss tgate
 xx3o_pt px3o bus0 t0o t0o_b vdd vss tgate
 xx3o_qs qx3o v1 s2o s2o_b vdd vss tgate
 xx3o_qt qx3o vcm t0o t0o_b vdd vss tgate
 
-xcy3e py3e qy3e cap_cmim w={cap_side*sqrt(c_y3)} l={cap_side*sqrt(c_y3)}
+xcy3e py3e qy3e cap_y3
 xy3e_ps py3e vcm s2e s2e_b vdd vss tgate
 xy3e_pt py3e bus0 t0e t0e_b vdd vss tgate
 xy3e_qs qy3e v2 s2e s2e_b vdd vss tgate
 xy3e_qt qy3e vcm t0e t0e_b vdd vss tgate
-xcy3o py3o qy3o cap_cmim w={cap_side*sqrt(c_y3)} l={cap_side*sqrt(c_y3)}
+xcy3o py3o qy3o cap_y3
 xy3o_ps py3o vcm s2o s2o_b vdd vss tgate
 xy3o_pt py3o bus0 t0o t0o_b vdd vss tgate
 xy3o_qs qy3o v2 s2o s2o_b vdd vss tgate
 xy3o_qt qy3o vcm t0o t0o_b vdd vss tgate
 
 * DELAYED BRANCHES INTO PHASE 1
-xcx4e px4e qx4e cap_cmim w={cap_side*sqrt(c_x4)} l={cap_side*sqrt(c_x4)}
+xcx4e px4e qx4e cap_x4
 xx4e_ps px4e vcm s2e s2e_b vdd vss tgate
 xx4e_pt px4e bus1 t1e t1e_b vdd vss tgate
 xx4e_qs qx4e v1 s2e s2e_b vdd vss tgate
 xx4e_qt qx4e vcm t1e t1e_b vdd vss tgate
-xcx4o px4o qx4o cap_cmim w={cap_side*sqrt(c_x4)} l={cap_side*sqrt(c_x4)}
+xcx4o px4o qx4o cap_x4
 xx4o_ps px4o vcm s2o s2o_b vdd vss tgate
 xx4o_pt px4o bus1 t1o t1o_b vdd vss tgate
 xx4o_qs qx4o v1 s2o s2o_b vdd vss tgate
 xx4o_qt qx4o vcm t1o t1o_b vdd vss tgate
 
-xcy4e py4e qy4e cap_cmim w={cap_side*sqrt(c_y4)} l={cap_side*sqrt(c_y4)}
+xcy4e py4e qy4e cap_y4
 xy4e_ps py4e vcm s2e s2e_b vdd vss tgate
 xy4e_pt py4e bus1 t1e t1e_b vdd vss tgate
 xy4e_qs qy4e v2 s2e s2e_b vdd vss tgate
 xy4e_qt qy4e vcm t1e t1e_b vdd vss tgate
-xcy4o py4o qy4o cap_cmim w={cap_side*sqrt(c_y4)} l={cap_side*sqrt(c_y4)}
+xcy4o py4o qy4o cap_y4
 xy4o_ps py4o vcm s2o s2o_b vdd vss tgate
 xy4o_pt py4o bus1 t1o t1o_b vdd vss tgate
 xy4o_qs qy4o v2 s2o s2o_b vdd vss tgate

@@ -114,6 +114,48 @@ def test_attenuation_of_a_second_tone():
     assert measure.attenuation_db(x, 2 * y) == pytest.approx(30.0, abs=0.01)
 
 
+def two_tones(periods, passband, stopband, dc=0.0, phases=(0.3, 1.1)):
+    n = np.arange(periods)
+    k = np.arange(3 * periods)
+    x = 0.25 * np.sin(2 * np.pi * n / N_IN + phases[0]) + 0.25 * np.sin(2 * np.pi * 40 * n / N_IN + phases[1])
+    y = (dc + passband * np.sin(2 * np.pi * k / N_OUT + phases[0] - 0.2)
+         + stopband * np.sin(2 * np.pi * 40 * k / N_OUT + phases[1] + 0.7))
+    return x, y
+
+
+def test_fitted_attenuation_of_a_second_tone():
+    # 50 periods hold a quarter of the 1.92 kHz cycle, so only the fit can take it.
+    x, y = two_tones(50, 0.25, 0.25 * 10 ** (-30 / 20), dc=0.02)
+    assert measure.attenuation_fit_db(x, y) == pytest.approx(30.0, abs=1e-6)
+    x, y = two_tones(50, 0.5, 0.25 * 10 ** (-30 / 20))
+    assert measure.attenuation_fit_db(x, y) == pytest.approx(36.0206, abs=1e-3)
+    x, y = two_tones(50, 0.25, 0.5 * 10 ** (-30 / 20))
+    assert measure.attenuation_fit_db(x, y) == pytest.approx(23.9794, abs=1e-3)
+
+
+def test_fitted_attenuation_agrees_with_the_coherent_figure_of_the_ideal_filter():
+    result = design.design()
+    periods = 2 + 30 + 200
+    x = tone_input(bins=(1, 40), amplitudes=[0.25, 0.25])
+    staircase = np.tile(x, 2)[-periods:]
+    y = design.ideal(staircase, result.numerator_mod, result.denominator_mod)
+    coherent = measure.attenuation_db(staircase[-200:], y[-600:])
+    fitted = measure.attenuation_fit_db(staircase[32:82], y[96:246])
+    assert fitted == pytest.approx(coherent, abs=0.05)
+    assert coherent > 29
+
+
+def test_fit_refuses_short_or_mismatched_records_and_a_third_tone():
+    x, y = two_tones(50, 0.25, 0.01)
+    with pytest.raises(measure.RecordError, match="40 needed"):
+        measure.attenuation_fit_db(x[:39], y[:117])
+    with pytest.raises(measure.RecordError, match="150 needed"):
+        measure.attenuation_fit_db(x, y[:-1])
+    third = x + 0.01 * np.sin(2 * np.pi * 7 * np.arange(50) / N_IN)
+    with pytest.raises(measure.RecordError, match="two tones"):
+        measure.attenuation_fit_db(third, y)
+
+
 def test_bad_records_fail_with_no_figure(clean, tmp_path):
     x, ideal = clean
     with pytest.raises(measure.RecordError, match="599 samples"):
@@ -139,11 +181,13 @@ def test_bad_records_fail_with_no_figure(clean, tmp_path):
         measure.read_columns(tmp_path / "missing.txt", 2)
 
 
-def synthetic_run(periods=6, tick=72.338e-9, step=1e-9):
-    """sync high in ticks 0 to 12, vin a staircase that moves at tick 20, vout a ramp in time."""
+def synthetic_run(periods=6, tick=72.338e-9, step=1e-9, rise=2e-9, late=None):
+    """sync high in ticks 0 to 12 with 2 ns edges, vin a staircase that moves at tick 20, vout a ramp."""
     time = np.arange(0, periods * 36 * tick, step)
+    shift = np.zeros_like(time) if late is None else late(time)
+    phase = (time - shift) % (36 * tick)
+    sync = 1.2 * np.clip(np.minimum(phase / rise, 1 - (phase - 13 * tick) / rise), 0, 1)
     ticks = time / tick
-    sync = np.where((ticks % 36) < 13.0, 1.2, 0.0)
     period = np.floor((ticks - 20) / 36)
     vin = 1.5 + 0.01 * (period + 1)
     vout = 1.5 + time * 1e3
@@ -151,31 +195,55 @@ def synthetic_run(periods=6, tick=72.338e-9, step=1e-9):
     return time, sync, vin, vout, vcm, tick
 
 
+def test_rising_edge_is_interpolated_between_points():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 0.2, 1.0, 1.0])
+    assert measure.rising_edges(time, signal, 0.4) == pytest.approx([1.25])
+    assert measure.rising_edges(time, signal, 0.9) == pytest.approx([1.875])
+
+
 def test_sampling_follows_the_rising_edge_of_sync():
     time, sync, vin, vout, vcm, tick = synthetic_run()
     edges, x, y = measure.sample(time, sync, vin, vout, vcm, tick, 0.6)
-    assert np.allclose(np.diff(edges), 36 * tick, rtol=1e-3)
-    # The record starts with sync high, so the first edge is that of period 1. Each period's
-    # input is the value that the DAC set at tick 20 of the period before.
-    assert edges[0] == pytest.approx(36 * tick, rel=1e-3)
-    assert np.allclose(x, 0.01 * (np.arange(len(x)) + 1), atol=1e-9)
-    expected = [(e + (end - 0.05) * tick) * 1e3 for e in edges[: len(y) // 3] for end in measure.SLOT_END_TICKS]
+    assert np.allclose(np.diff(edges), 36 * tick, rtol=1e-6)
+    # The record starts with sync rising, so the first edge is that of period 0, 1 ns in. Each
+    # period's input is the value that the DAC set at tick 20 of the period before.
+    assert edges[0] == pytest.approx(1e-9, abs=1e-12)
+    assert np.allclose(x, 0.01 * np.arange(len(x)), atol=1e-9)
+    expected = [(e + (end - 0.5) * tick) * 1e3 for e in edges[: len(y) // 3] for end in (24, 36, 48)]
     assert np.allclose(y, expected, atol=1e-6)
     # Sampled on the falling edge the output would move by a tick.
     _, _, y_falling = measure.sample(time, 1.2 - sync, vin, vout, vcm, tick, 0.6)
     assert not np.allclose(y_falling[: len(y)], y[: len(y_falling)], atol=1e-6)
 
 
-def test_sync_edges_a_unit_late_are_taken_and_a_lost_edge_is_not():
-    time, sync, vin, vout, vcm, tick = synthetic_run()
-    # Every other sync edge 10 ns late, as the co-simulation may deliver it: the samples follow it.
-    late = np.where(((time / tick) % 72) < 36, 10e-9, 0.0)
-    sync_late = np.interp(time - late, time, sync)
-    edges, _, y = measure.sample(time, sync_late, vin, vout, vcm, tick, 0.6)
-    assert np.ptp(np.diff(edges)) == pytest.approx(20e-9, abs=2e-9)
-    expected = [(e + (end - 0.05) * tick) * 1e3 for e in edges[: len(y) // 3] for end in measure.SLOT_END_TICKS]
+def test_each_slot_gives_its_own_plateau():
+    time, sync, vin, _, vcm, tick = synthetic_run()
+    # vout holds 0.1, 0.2 and 0.3 V above vcm in the transfers of slots 0, 1 and 2 (ticks 16 to
+    # 24, 28 to 36 and 4 to 12 of the next period) and vcm in between.
+    ticks = (time - 1e-9) / tick % 36
+    vout = np.full_like(time, 1.5)
+    vout[(ticks >= 16) & (ticks < 24)] += 0.1
+    vout[ticks >= 28] += 0.2
+    vout[(ticks >= 4) & (ticks < 12)] += 0.3
+    _, _, y = measure.sample(time, sync, vin, vout, vcm, tick, 0.6)
+    assert np.allclose(y[:9], [0.1, 0.2, 0.3, 0.1, 0.2, 0.3, 0.1, 0.2, 0.3], atol=1e-9)
+
+
+def test_sync_edges_must_keep_one_period():
+    # Every other sync edge 0.3 ns late is taken, and the samples follow it.
+    tick = 72.338e-9
+    time, sync, vin, vout, vcm, tick = synthetic_run(late=lambda t: np.where((t / tick) % 72 < 36, 0.0, 0.3e-9))
+    edges, _, y = measure.sample(time, sync, vin, vout, vcm, tick, 0.6)
+    assert measure.sync_spread_ticks(edges, tick) == pytest.approx(0.6e-9 / tick, rel=1e-3)
+    expected = [(e + (end - 0.5) * tick) * 1e3 for e in edges[: len(y) // 3] for end in (24, 36, 48)]
     assert np.allclose(y, expected, atol=1e-6)
+    # 10 ns late, as the co-simulation with a 10 ns unit delivered some edges, is refused.
+    time, sync, vin, vout, vcm, tick = synthetic_run(late=lambda t: np.where((t / tick) % 72 < 36, 0.0, 10e-9))
+    with pytest.raises(measure.RecordError, match="evenly"):
+        measure.sample(time, sync, vin, vout, vcm, tick, 0.6)
     # A period with no sync pulse leaves a gap of two periods.
+    time, sync, vin, vout, vcm, tick = synthetic_run()
     lost = sync.copy()
     lost[((time / tick) >= 72) & ((time / tick) < 108)] = 0.0
     with pytest.raises(measure.RecordError, match="evenly"):

@@ -1,8 +1,7 @@
 // Controller with one input and one output vector, the port shape that ngspice's d_cosim takes.
-// The time unit is also the tolerance of ngspice's Icarus bridge for an analog step that is
-// rejected after Icarus has passed a clock edge; the controller, which has no delays and acts on
-// rising edges only, inherits it (doc/notes/cosim-time-unit.md).
-`timescale 10ns / 10ns
+// A 1 ps unit keeps every output at the one lag that d_cosim's output delay sets; with a 10 ns
+// unit the lag wandered by up to 5.6 ns from period to period.
+`timescale 1ps / 1ps
 
 module autoscip_cosim (
     input  logic [10:0] din,
@@ -43,5 +42,13 @@ module autoscip_cosim (
       .done(dout[1]),
       .sync(dout[0])
   );
+
+  // PROGRESS
+  // Written to the run's log every four Fs periods, about 4% of a tone run.
+  int periods = 0;
+  always @(posedge dout[0]) begin
+    periods++;
+    if (periods % 4 == 0) $display("progress: %0.1f us simulated", $realtime / 1.0e6);
+  end
 
 endmodule

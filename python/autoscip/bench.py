@@ -6,11 +6,14 @@ import sys
 
 import numpy as np
 
-from . import design, measure, stimulus
+from . import design, measure, step, stimulus
 
 SYNC_THRESHOLD = 0.5     # V, sync is a vddl-level output
 CONTROLLER_POWER = "build/controller/power_uw.txt"   # routed controller at 1.2 V, 13.824 MHz
 DAC_WINDOW = (16, 30)    # ticks after sync in which the bench DAC may move: phi2 and after
+CUT_TONE_US = 24.0       # simulated time of the cut tone deck
+ACCUMULATOR_PERIODS = 122   # 61 levels of v2, two Fs periods each
+SAMPLE_END_TICKS = 15    # every polyphase branch stops sampling here
 
 
 def corner_supplies():
@@ -22,6 +25,7 @@ def corner_supplies():
 
 def record(folder, name):
     """Input and output samples of a tone run, timed from the sync port alone."""
+    measured = stimulus.MEASURED_PERIODS[name]
     time, (sync, vin_port, vin_loop, vcm, vout, i_vdd, i_vddl) = measure.read_columns(
         os.path.join(folder, f"{name}.txt"), 7)
     tick = stimulus.TICK
@@ -30,13 +34,12 @@ def record(folder, name):
     if len(outside):
         raise measure.RecordError(f"the DAC moved {len(outside)} times outside ticks {DAC_WINDOW} after sync")
     periods = len(x)
-    if periods < stimulus.RECORD_PERIODS + stimulus.RESET_PERIODS:
+    if periods < measured + stimulus.RESET_PERIODS:
         raise measure.RecordError(f"only {periods} whole Fs periods in the record")
     return time, edges, x, y, (i_vdd, i_vddl)
 
 
-def window(x, y):
-    count = stimulus.RECORD_PERIODS
+def window(x, y, count):
     return x[-count:], y[-design.L * count:]
 
 
@@ -44,7 +47,7 @@ def tone(folder):
     time, edges, x, y, (i_vdd, i_vddl) = record(folder, "tone")
     result = design.design()
     ideal = design.ideal(x, result.numerator_mod, result.denominator_mod)
-    x_rec, y_rec = window(x, y)
+    x_rec, y_rec = window(x, y, stimulus.RECORD_PERIODS)
     figures = measure.tone_figures(x_rec, y_rec, ideal[-len(y_rec):])
     vdd, vddl = corner_supplies()
     start = edges[-stimulus.RECORD_PERIODS]
@@ -57,6 +60,7 @@ def tone(folder):
         "images_db": figures["image_rejection_db"],
         "analog_power_uw": power * 1e6,
         "offset_mv": 1e3 * float(np.mean(y_rec)),
+        "sync_spread_ticks": measure.sync_spread_ticks(edges, stimulus.TICK),
     }
     # The controller runs in co-simulation and draws nothing from vddl here, so the power row
     # needs the routed controller's own figure and gets none without it.
@@ -70,9 +74,12 @@ def tone(folder):
 
 
 def stopband(folder):
-    _, _, x, y, _ = record(folder, "stopband")
-    x_rec, y_rec = window(x, y)
-    return {"attenuation_db": measure.attenuation_db(x_rec, y_rec)}
+    _, edges, x, y, _ = record(folder, "stopband")
+    x_rec, y_rec = window(x, y, stimulus.FIT_PERIODS)
+    return {
+        "attenuation_db": measure.attenuation_fit_db(x_rec, y_rec),
+        "sync_spread_ticks": measure.sync_spread_ticks(edges, stimulus.TICK),
+    }
 
 
 def calibrate(folder):
@@ -99,18 +106,21 @@ def calibrate(folder):
         "offset_after_mv": 1e3 * after,
         "done_clocks": (finished[0] - enabled[0]) / period,
         "trim_code": code,
+        "sync_spread_ticks": measure.sync_spread_ticks(edges, tick),
     }
 
 
 def accumulator(folder):
-    """Output of each phase against the charge its branches sampled from the stepped v2."""
-    time, (sync, ramp, vcm, vout) = measure.read_columns(os.path.join(folder, "accumulator.txt"), 4)
+    """Output of each phase against the charge that its branches sampled from the held v2."""
+    time, (sync, v2, vcm, vout) = measure.read_columns(os.path.join(folder, "accumulator.txt"), 4)
     tick = stimulus.TICK
     edges, _, y = measure.sample(time, sync, vout, vout, vcm, tick, SYNC_THRESHOLD)
-    values = stimulus.ramp_values() - stimulus.VCM
-    periods = min(len(edges), len(values))
-    if periods < stimulus.RAMP_PERIODS:
-        raise measure.RecordError(f"only {periods} Fs periods in the record")
+    periods = min(len(edges), len(y) // design.L)
+    if periods < ACCUMULATOR_PERIODS:
+        raise measure.RecordError(f"only {periods} Fs periods in the record, {ACCUMULATOR_PERIODS} needed")
+    # Every Y branch stops sampling at tick 15, so that is where v2 gives its charge.
+    instants = edges[:periods] + (SAMPLE_END_TICKS - 0.05) * tick
+    values = measure.at(time, v2, instants) - measure.at(time, vcm, instants)
     weights = design.design().weights
     slots = y[: design.L * periods].reshape(-1, design.L)
     residues, gains = [], []
@@ -182,7 +192,33 @@ def noise(folder):
     return figures
 
 
-BENCHES = {"noise": noise, "tone": tone, "stopband": stopband, "calibrate": calibrate, "accumulator": accumulator}
+def speed(folder):
+    """Solver cost of the cut tone deck, from the lines that ngspice's rusage wrote to the log."""
+    path = os.path.join(folder, "run.log")
+    try:
+        text = open(path).read()
+    except OSError:
+        raise measure.RecordError(f"{path} is missing") from None
+    values = {}
+    for line in text.splitlines():
+        label, _, value = line.partition("=")
+        values[label.strip()] = value.strip()
+    try:
+        seconds = float(values["Transient analysis time"])
+        points = int(values["Transient timepoints"])
+        iterations = int(values["Transient iterations"])
+    except (KeyError, ValueError):
+        raise measure.RecordError(f"{path}: no rusage lines for the transient") from None
+    simulated_us = CUT_TONE_US
+    periods = simulated_us * 1e-6 * design.FS
+    return {
+        "cpu_s_per_us": seconds / simulated_us,
+        "points_per_period": points / periods,
+        "iterations_per_point": iterations / points,
+    }
+
+
+BENCHES = {"loop_step": step.figures, "speed": speed, "noise": noise, "tone": tone, "stopband": stopband, "calibrate": calibrate, "accumulator": accumulator}
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import functools
 import math
 import sys
 
@@ -20,16 +21,26 @@ V2_SINE_PEAK = 0.60      # lossless integrator, 1.92 kHz full-scale tone
 V1_STEP_PEAK = 0.72      # damped integrator, full-scale step
 
 # CAPACITORS
-UNIT_F = 100e-15
+UNIT_F = 100e-15             # unit of the continuous design
 CMIM_F_PER_M2 = 1.5e-3
-UNIT_SIDE = math.sqrt(UNIT_F / CMIM_F_PER_M2)
+CMIM_F_PER_M = 40e-12        # perimeter term of the kit's cap_cmim
 INTEGRATING_UNITS = 10.0     # B and D
 NODE_MIN_UNITS = 32.0
 # Buffer input and switches on the node, per phase, from the node gain that the accumulator bench
 # measured at slow with 1.5 units assumed (1.023, 1.024, 1.033). Bus 2 carries no copy switches.
 PARASITIC_UNITS = (0.77, 0.77, 0.47)
 CITED_TOTAL_UNITS = 88.57
-FRACTION_STEP = 0.05    # units; the fractional part of a capacitor is one smaller cap_cmim
+
+# WHOLE CELLS
+CELL_CHOICES_F = (100e-15, 50e-15, 25e-15)   # largest first
+INTEGRATING_RANGE = (10.0, 13.0)   # units searched for B and for D
+NODE_RANGE = (32.0, 36.0)          # units searched for the node
+NODE_STEP_CELLS = 0.1
+TOTAL_MAX_UNITS = 170.0
+PASSBAND = (0.96e3, 1.92e3, 2.88e3, 3.84e3, 4.8e3)
+ROUNDING_TARGET_DB = 0.025   # half of the 0.05 dB that rounding may take
+IMAGE_FLOOR_DB = 45.0
+SWING_MARGIN = 1.03          # drawn integrator peaks against their targets
 
 BRANCHES = ("x0", "x1", "x2", "x3", "x4", "y0", "y1", "y2", "y3", "y4")
 DELAYED = ("x3", "x4", "y3", "y4")      # built as even and odd copies
@@ -231,22 +242,6 @@ def design(dc_gain=3.0, node_units=NODE_MIN_UNITS, parasitic=PARASITIC_UNITS):
     return Design(numerator, denominator, numerator_mod, denominator_mod, g1, g2, loop, weights, node_units, pads, parasitic)
 
 
-def round_units(value, step=FRACTION_STEP):
-    return round(value / step) * step
-
-
-def rounded(result):
-    """The same design with every capacitor rounded to whole units plus a fraction in FRACTION_STEP."""
-    loop = Loop(**{name: round_units(value) for name, value in dataclasses.asdict(result.loop).items()})
-    units = {name: round_units(value) for name, value in result.branch_units().items()}
-    pads = [round_units(pad) for pad in result.pads]
-    nodes = [sum(units[name] for name in phase_branches(phase)) + par + pad
-             for phase, (par, pad) in enumerate(zip(result.parasitic, pads))]
-    weights = {name: value / result.node_units for name, value in units.items()}
-    shares = [result.node_units / node for node in nodes]
-    return loop, weights, shares
-
-
 def swings(loop, rate=FS, tone=TONE):
     """Peak integrator excursions about vcm for a full-scale sine and a full-scale step."""
     n = np.arange(int(round(40 * rate / tone)))
@@ -279,18 +274,168 @@ def tone_response(loop, weights, shares, rate=FS, tone=TONE, periods=3):
     return abs(spectrum[1]), image
 
 
-def spice_params(result):
-    """.param lines of every capacitor in units, for the hand-written netlists."""
+# WHOLE-CELL ARRAY
+def cell_side(cell_f):
+    """Side of a square cap_cmim whose area and perimeter terms together give cell_f."""
+    area, edge = CMIM_F_PER_M2, 4 * CMIM_F_PER_M
+    return (-edge + math.sqrt(edge ** 2 + 4 * area * cell_f)) / (2 * area)
+
+
+def branch_phase(name):
+    index = int(name[1:])
+    return index if index < L else index - L
+
+
+@dataclasses.dataclass
+class Counts:
+    cell_f: float
+    loop: Loop          # cells
+    branches: dict      # cells of one copy
+    pads: list
+    parasitic: tuple    # cells, not whole
+
+    def nodes(self):
+        return [sum(self.branches[name] for name in phase_branches(phase)) + par + pad
+                for phase, (par, pad) in enumerate(zip(self.parasitic, self.pads))]
+
+    def weights(self):
+        """Branch weights as fractions of the node that each one shares its charge with."""
+        nodes = self.nodes()
+        return {name: count / nodes[branch_phase(name)] for name, count in self.branches.items()}
+
+    def cells(self):
+        copies = sum(count * (2 if name in DELAYED else 1) for name, count in self.branches.items())
+        return int(self.loop.total() + copies + sum(self.pads))
+
+    def spread(self):
+        counts = list(dataclasses.asdict(self.loop).values()) + list(self.branches.values())
+        return max(counts) / min(counts)
+
+
+def loop_response(loop, frequency, rate=FS):
+    """v1 and v2 per volt of input at the loop's own rate, from its difference equations."""
+    delay = np.exp(-2j * np.pi * np.asarray(frequency) / rate)
+    v1 = -loop.G * (1 - delay) / ((loop.B + loop.F - loop.B * delay) * (1 - delay) + loop.C * loop.A / loop.D * delay)
+    return v1, loop.A / loop.D * v1 / (1 - delay)
+
+
+def built_response(loop, weights, frequency, rate=FS):
+    """Tone gain and the two image gains beside Fs and 2Fs of the interpolator, per volt of input."""
+    frequency = np.asarray(frequency, float)
+    v1, v2 = loop_response(loop, frequency, rate)
+    delay = np.exp(-2j * np.pi * frequency / rate)
+    omega = 2 * np.pi * frequency / rate
+    gains = []
+    for image in range(L):
+        total = 0
+        for phase in range(L):
+            term = weights[f"x{phase}"] * v1 + weights[f"y{phase}"] * delay * v2
+            if phase + L <= 4:
+                term = term + weights[f"x{phase + L}"] * delay * v1 + weights[f"y{phase + L}"] * delay ** 2 * v2
+            total = total - term * np.exp(-1j * (omega + 2 * np.pi * image) * phase / L)
+        gains.append(total / L)
+    return gains
+
+
+def rounding_figures(counts, result, tone=TONE):
+    """Errors of the drawn counts against the exact design.
+
+    The deviation is the largest distance over the passband between the drawn and the exact tone and
+    image gains together, relative to the exact tone gain, so that neither can be bought with the other.
+    """
+    frequencies = np.array(PASSBAND + (tone,))
+    exact = built_response(result.loop, result.weights, frequencies)
+    built = built_response(counts.loop, counts.weights(), frequencies)
+    distance = np.sqrt(sum(np.abs(b - e) ** 2 for b, e in zip(built, exact))) / np.abs(exact[0])
+    errors = 20 * np.log10(np.abs(built[0] / exact[0]))
+    worst = np.argmax(np.abs(errors[:-1]))
+    return {
+        "deviation": float(distance.max()),
+        "gain_error_db": float(errors[-1]),
+        "passband_error_db": float(errors[worst]),
+        "image_rejection_db": float(20 * np.log10(np.abs(built[0][-1]) / max(np.abs(built[1][-1]), np.abs(built[2][-1])))),
+    }
+
+
+def whole_counts(result, cell_f, integrating_b, integrating_d, node):
+    """Every capacitor in whole cells for one scale of each integrator and of the node."""
+    per_unit = UNIT_F / cell_f
+    damped = integrating_b / result.loop.B
+    lossless = integrating_d / result.loop.D
+    loop = Loop(B=integrating_b, D=integrating_d, F=round(result.loop.F * damped), G=round(result.loop.G * damped),
+                A=round(result.loop.A * lossless), C=round(result.loop.C * damped))
+    counts = {name: round(node * abs(result.weights[name])) for name in ("x0", "x1", "x2", "y0", "y1", "y2", "y3", "y4")}
+    # The X split in whole cells keeps the v1 weight of every phase at exactly x2.
+    counts["x3"] = counts["x2"] - counts["x0"]
+    counts["x4"] = counts["x2"] - counts["x1"]
+    branches = {name: counts[name] for name in BRANCHES}
+    parasitic = tuple(par * per_unit for par in result.parasitic)
+    pads = [round(node - sum(branches[name] for name in phase_branches(phase)) - par)
+            for phase, par in enumerate(parasitic)]
+    return Counts(cell_f, loop, branches, pads, parasitic)
+
+
+def acceptable(counts, per_unit):
+    if min(counts.pads) < 1 or min(counts.branches.values()) < 1:
+        return False
+    if min(counts.nodes()) < NODE_MIN_UNITS * per_unit or counts.cells() > TOTAL_MAX_UNITS * per_unit:
+        return False
+    return True
+
+
+def search_counts(result, cell_f):
+    """The whole counts at one cell size whose response comes closest to the exact design.
+
+    B and D each scale their own integrator's capacitors, and the node scale the branches and pads.
+    """
+    per_unit = UNIT_F / cell_f
+    low, high = (round(bound * per_unit) for bound in INTEGRATING_RANGE)
+    nodes = np.arange(NODE_RANGE[0] * per_unit, NODE_RANGE[1] * per_unit, NODE_STEP_CELLS)
+    candidates = []
+    for integrating_b in range(low, high + 1):
+        for integrating_d in range(low, high + 1):
+            for node in nodes:
+                counts = whole_counts(result, cell_f, integrating_b, integrating_d, node)
+                if not acceptable(counts, per_unit):
+                    continue
+                figures = rounding_figures(counts, result)
+                if figures["image_rejection_db"] < IMAGE_FLOOR_DB:
+                    continue
+                candidates.append((figures["deviation"], counts.cells(), len(candidates), counts, figures))
+    candidates.sort(key=lambda entry: entry[:3])
+    for *_, counts, figures in candidates:
+        peaks = swings(counts.loop)
+        if peaks["step_v1"] <= SWING_MARGIN * V1_STEP_PEAK and peaks["sine_v2"] <= SWING_MARGIN * V2_SINE_PEAK:
+            return counts, figures
+    raise ValueError(f"no whole counts of {cell_f * 1e15:.0f} fF cells meet the bounds")
+
+
+@functools.lru_cache(maxsize=None)
+def drawn(cell_f=None):
+    """The drawn array: the largest cell whose best counts keep the passband within the rounding target."""
+    result = design()
+    for choice in ([cell_f] if cell_f else CELL_CHOICES_F):
+        counts, figures = search_counts(result, choice)
+        if cell_f or abs(figures["passband_error_db"]) <= ROUNDING_TARGET_DB:
+            return counts
+    raise ValueError("no cell size keeps the passband within the rounding target")
+
+
+def spice_cells(counts):
+    """Cell size, counts, and one subcircuit for each capacitor holding its cells."""
     lines = [
         "* Generated by python -m autoscip.design --spice; edit the design code, not this file.",
-        f".param cap_side={UNIT_SIDE * 1e6:.6f}u",
+        f".param cap_side={cell_side(counts.cell_f) * 1e6:.6f}u",
     ]
-    values = {f"c_{name.lower()}": round_units(value) for name, value in dataclasses.asdict(result.loop).items()}
-    values.update({f"c_{name}": round_units(units) for name, units in result.branch_units().items()})
-    values.update({f"c_pad{phase}": round_units(pad) for phase, pad in enumerate(result.pads)})
-    lines += [f".param {name}={value:.2f}" for name, value in values.items()]
+    values = {name.lower(): count for name, count in dataclasses.asdict(counts.loop).items()}
+    values.update(counts.branches)
+    values.update({f"pad{phase}": pad for phase, pad in enumerate(counts.pads)})
+    lines += [f".param c_{name}={count}" for name, count in values.items()]
+    for name, count in values.items():
+        lines += ["", f".subckt cap_{name} p q"]
+        lines += [f"xcell{index} p q cap_cmim w={{cap_side}} l={{cap_side}}" for index in range(1, count + 1)]
+        lines.append(f".ends cap_{name}")
     return "\n".join(lines) + "\n"
-
 
 def report(result, cited):
     a = result.numerator_mod
@@ -309,24 +454,38 @@ def report(result, cited):
     ]
     peaks = swings(result.loop)
     lines.append("integrator peaks about vcm (V): " + " ".join(f"{k} {v:.3f}" for k, v in peaks.items()))
-    loop, weights, shares = rounded(result)
-    ideal_gain, _ = tone_response(result.loop, result.weights, None)
-    gain, image = tone_response(loop, weights, shares)
-    lines.append(f"rounded to {FRACTION_STEP} units: 1.92 kHz gain error {20 * math.log10(gain / ideal_gain):+.4f} dB, "
-                 f"images {20 * math.log10(gain / image):.1f} dB below the tone")
+    for cell_f in CELL_CHOICES_F:
+        counts, figures = search_counts(result, cell_f)
+        lines.append(f"best whole counts of {cell_f * 1e15:.0f} fF cells: {counts.cells()} cells, "
+                     f"1.92 kHz gain error {figures['gain_error_db']:+.4f} dB, passband {figures['passband_error_db']:+.4f} dB, "
+                     f"images {figures['image_rejection_db']:.1f} dB")
+    counts = drawn()
+    figures = rounding_figures(counts, result)
+    cell_ff = counts.cell_f * 1e15
+    lines += [
+        f"drawn cell {cell_ff:.0f} fF, {cell_side(counts.cell_f) * 1e6:.3f} um square",
+        "loop cells " + " ".join(f"{k} {v}" for k, v in dataclasses.asdict(counts.loop).items()),
+        "branch cells " + " ".join(f"{k} {v}" for k, v in counts.branches.items()),
+        "pad cells " + " ".join(str(pad) for pad in counts.pads) + ", nodes "
+        + " ".join(f"{node * cell_ff / 1e3:.4f}" for node in counts.nodes()) + " pF",
+        f"drawn total {counts.cells()} cells, {counts.cells() * cell_ff / 1e3:.2f} pF "
+        f"({counts.cells() * counts.cell_f / UNIT_F:.1f} units), spread {counts.spread():.0f}",
+        f"drawn: 1.92 kHz gain error {figures['gain_error_db']:+.4f} dB, worst in the passband "
+        f"{figures['passband_error_db']:+.4f} dB, images {figures['image_rejection_db']:.1f} dB below the tone",
+        "drawn integrator peaks about vcm (V): " + " ".join(f"{k} {v:.3f}" for k, v in swings(counts.loop).items()),
+    ]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m autoscip.design")
-    parser.add_argument("--spice", help="write the capacitor parameters to this file")
+    parser.add_argument("--spice", help="write the capacitor cells to this file")
     args = parser.parse_args(argv)
-    result = design()
     if args.spice:
         with open(args.spice, "w") as handle:
-            handle.write(spice_params(result))
+            handle.write(spice_cells(drawn()))
     else:
-        print(report(result, design(dc_gain=2.0)))
+        print(report(design(), design(dc_gain=2.0)))
     return 0
 
 

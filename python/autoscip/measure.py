@@ -9,11 +9,14 @@ TONE_BIN = 1
 HARMONICS = range(2, 11)
 IMAGE_BINS = (199, 201)      # beside 384 kHz; the images beside 768 kHz alias onto the same bins
 STOP_BIN = 40                # 76.8 kHz
+FIT_LEAKAGE_DB = -60.0       # largest rms residue of the input around its fitted tones
+FIT_MIN_PERIODS = 40         # Fs periods that a least-squares fit needs at least
 LEAKAGE_DB = -60.0           # largest input bin allowed off the tones of a coherent record
 TICKS = 36                   # master clock ticks per Fs period
 INPUT_TICK = 12              # phi1e opens: the loop holds its input sample
 SLOT_END_TICKS = (24, 36, 48)   # output slot l is valid at the end of its transfer
-SYNC_SPREAD_TICKS = 0.3      # greatest spread of the sync period that a record may show
+SAMPLE_LEAD_TICKS = 0.5      # samples are taken this long before the switch opens
+SYNC_SPREAD_TICKS = 0.01     # greatest spread of the sync period that a record may show
 
 
 class RecordError(ValueError):
@@ -70,20 +73,24 @@ def at(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
+def sync_spread_ticks(edges, tick):
+    """Greatest less least sync period of the record, in ticks."""
+    if len(edges) < 3:
+        raise RecordError("fewer than three sync edges in the record")
+    return float(np.ptp(np.diff(edges))) / tick
+
+
 def sample(time, sync, vin, vout, vcm, tick, threshold):
     """Input samples at Fs and output samples at 3Fs, timed from the rising edges of sync."""
     edges = rising_edges(time, sync, threshold)
-    if len(edges) < 2:
-        raise RecordError("fewer than two sync edges in the record")
-    # Each controller output may come up to one co-simulation unit (10 ns, 0.14 tick) late, so two
-    # periods may differ by two units; a lost or doubled sync edge moves one by 12 ticks or more.
-    period = np.diff(edges)
-    if np.ptp(period) > SYNC_SPREAD_TICKS * tick:
+    # Every controller output comes at one fixed lag after its clock edge, so the samples sit at
+    # one place in their slots; a lost or doubled sync edge moves a period by 12 ticks or more.
+    if sync_spread_ticks(edges, tick) > SYNC_SPREAD_TICKS:
         raise RecordError("sync edges are not evenly spaced")
-    guard = 0.05 * tick
+    lead = SAMPLE_LEAD_TICKS * tick
     edges = edges[edges + SLOT_END_TICKS[-1] * tick <= time[-1]]
-    x = at(time, vin, edges + INPUT_TICK * tick - guard) - at(time, vcm, edges + INPUT_TICK * tick - guard)
-    slots = np.stack([edges + end * tick - guard for end in SLOT_END_TICKS], axis=1).ravel()
+    x = at(time, vin, edges + INPUT_TICK * tick - lead) - at(time, vcm, edges + INPUT_TICK * tick - lead)
+    slots = np.stack([edges + end * tick - lead for end in SLOT_END_TICKS], axis=1).ravel()
     y = at(time, vout, slots) - at(time, vcm, slots)
     return edges, x, y
 
@@ -158,6 +165,50 @@ def attenuation_db(x, y, stop_bin=STOP_BIN):
         raise RecordError("the output record holds nothing at the stopband tone")
     passband = abs(outputs[TONE_BIN]) / abs(inputs[TONE_BIN])
     stopband = abs(outputs[stop_bin]) / abs(inputs[stop_bin])
+    return db(passband / stopband)
+
+
+def fit_tones(samples, cycles):
+    """Complex amplitudes of tones at known frequencies (cycles per sample), by least squares.
+
+    A DC term is fitted with them. The record need not hold whole periods of the tones.
+    """
+    samples = np.asarray(samples, float)
+    n = np.arange(samples.size)
+    columns = [np.ones(samples.size)]
+    for f in cycles:
+        columns += [np.cos(2 * np.pi * f * n), np.sin(2 * np.pi * f * n)]
+    basis = np.stack(columns, axis=1)
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    amplitudes = solution[1::2] - 1j * solution[2::2]
+    residue = samples - basis @ solution
+    return amplitudes, residue
+
+
+def attenuation_fit_db(x, y, stop_bin=STOP_BIN):
+    """Attenuation of the stopband tone against the passband tone, from fits at their frequencies.
+
+    x holds the input at Fs and y the output at 3Fs over the same Fs periods; the tones are bins 1
+    and stop_bin of a 200-period record, so the fit needs no coherent period.
+    """
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.size < FIT_MIN_PERIODS:
+        raise RecordError(f"record holds {x.size} Fs periods, {FIT_MIN_PERIODS} needed for the fit")
+    if y.size != design.L * x.size:
+        raise RecordError(f"output record holds {y.size} samples, {design.L * x.size} needed")
+    periods = OUTPUT_RECORD // design.L
+    inputs, residue = fit_tones(x, [TONE_BIN / periods, stop_bin / periods])
+    strongest = np.abs(inputs).max()
+    if strongest == 0:
+        raise RecordError("the input record holds no tone")
+    if db(max(np.sqrt(2 * np.mean(residue ** 2)), 1e-300) / strongest) > FIT_LEAKAGE_DB:
+        raise RecordError("the input record holds more than its two tones")
+    outputs, _ = fit_tones(y, [TONE_BIN / (design.L * periods), stop_bin / (design.L * periods)])
+    if abs(outputs[1]) == 0:
+        raise RecordError("the output record holds nothing at the stopband tone")
+    passband = abs(outputs[0]) / abs(inputs[0])
+    stopband = abs(outputs[1]) / abs(inputs[1])
     return db(passband / stopband)
 
 

@@ -25,4 +25,12 @@ Runs: 12 us of the tone deck at tt, slow and fast with the new settings printed 
 
 ## Cost found later
 
-The fix holds the reversals off, but the lag of each output is not fixed when something other than the clock wakes the co-simulation: in the calibrate bench the sync period varied by up to 0.22 tick, and the calibration search ended on wrong codes where the first cut's timing calibrated the same sample to -0.52 mV (calibration-search.md). The tone bench's sync period varied by up to 0.12 tick. The sampling in the post scripts accepts a spread of 0.3 tick, but the circuit's own behaviour changes, so this fix is not the last one.
+The fix holds the reversals off, but the lag of each output is not fixed when something other than the clock wakes the co-simulation: in the calibrate bench the sync period varied by up to 0.22 tick, and the calibration search ended on wrong codes where the first cut's timing calibrated the same sample to -0.52 mV (calibration-search.md). The tone bench's sync period varied by up to 0.12 tick. The sampling in the post scripts accepted a spread of 0.3 tick, but the circuit's own behaviour changed with the lag, so this fix was not the last one. In the tone run at tt, sync rose 0 to 5.6 ns after its nominal lag in the first periods and 0 to 10.7 ns over the whole run, and the slot-1 sample of one period landed 20 ns after the next edge, inside its charge-injection glitch (7.5 mV off).
+
+## Second fix
+
+- The co-simulation wrapper sets `timescale 1ps / 1ps`, and d_cosim keeps its 40 ns output delay. Every output then comes exactly at the falling clock edge plus 40 ns. The largest step stays at 10 ns for the accuracy of the samples, and no time reversal was printed in the runs below.
+- Every input and output sample is taken half a tick before its switch opens (11.5 ticks after sync for the input, 23.5, 35.5 and 47.5 for the three output slots), inside the settled part of the slot, instead of 0.05 tick before its edge.
+- Each whole-interpolator bench prints `sync_spread_ticks`, the greatest less the least sync period of its record, and its post script gives no figure when the spread exceeds 0.01 tick.
+
+The whole tone run at tt (signoff sim, tone bench, schematic, reltol 1e-3) gave a sync spread of 0.0006 tick over 234 periods, a track error of -40.0 dB (was -31.8 dB), a gain error of +0.073 dB (was +0.196 dB) and THD of -53.8 dBc (was -41.7 dBc). These figures also carry the new sampling window of the delayed polyphase copies (integrator2-hold-settling.md).
