@@ -4,24 +4,25 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/python
+export PYTHON_EXE := $(CURDIR)/$(PYTHON)
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/autoscip_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: tone speed crossings tolerance build netlist cosim search capacitors stimulus check-generated test clean
+.PHONY: tone speed crossings tolerance layout build netlist cosim search capacitors stimulus check-generated test clean
 
 tone: build
 	$(SIGNOFF) sim signoff/autoscip.toml tone --corner tt
 
-build: netlist cosim $(VENV)/ready
+build: netlist cosim layout
 
 # PYTHON PACKAGES
 # The bench post scripts run as python3 from PATH, which is this environment.
 $(VENV)/ready:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy==2.4.6 pytest==9.2.0
+	$(VENV)/bin/pip install -q numpy==2.4.6 pytest==9.2.0 klayout==0.30.12
 	@touch $@
 
 # LEAF NETLISTS
@@ -31,6 +32,28 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "netlist of $* has no subcircuit"; exit 1; }
+
+# LOOP LAYOUT
+# The drawn loop is compared with its schematics less the estimated wire loads, which
+# extraction replaces.
+LOOP_SCHEMATICS := $(addprefix build/layout/schematic/,loop.spice ota_int.spice ota_int2.spice tgate.spice tgate_wide.spice)
+
+layout: build/layout/loop.gds $(LOOP_SCHEMATICS)
+
+build/layout/loop.gds: layout/loop.tcl layout/png.py spice/capacitors.spice $(VENV)/ready
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/loop.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/png.py $@ build/layout/loop.png 700
+
+build/layout/schematic/loop.spice: spice/loop.spice
+	@mkdir -p $(dir $@)
+	sed '/^cw_/d' $< >$@
+
+build/layout/schematic/%.spice: build/netlist/%.spice
+	@mkdir -p $(dir $@)
+	sed '/^C1[0-3] /d' $< >$@
 
 # CONTROLLER FOR D_COSIM
 cosim: $(COSIM)
@@ -56,7 +79,7 @@ tolerance: build
 BLOCK_BENCHES := stability overlap trim noise ota_int ota_buf bias comparator level_shift tgate accumulator
 
 crossings: build
-	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner ss_hot,ff_low_hot,ff_cold,tt_wcs,tt_bcs -j 4 --out build/crossings/ranges
+	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner ss_hot,ff_low_hot,ff_cold,tt_wcs,tt_bcs -j 3 --out build/crossings/ranges
 	$(SIGNOFF) sim benches/crossings.toml level_shift --corner sf_cold,fs_cold --out build/crossings/shifters
 
 # OFFSET SEARCH AGAINST A COMPARATOR MODEL

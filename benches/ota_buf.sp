@@ -1,4 +1,4 @@
-accumulator buffer settling and supply current
+accumulator buffer settling, node reset and supply current
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -35,9 +35,47 @@ ctrim_single trims 0 19f
 cload_single outs 0 5p
 ccomparator_single outs 0 20f
 
+* NODE RESET
+* A copy of the accumulator node: a bus source shares onto the node through tgate_node in ticks 4
+* to 11 of each 12-tick slot, and a second tgate_node resets the node to vcm in ticks 1 and 2 of
+* the next slot. The bus levels (moved 5 ns after each transfer opens) are 1.5, 2.1, 0.9, 1.8,
+* 1.2 and 1.5 V, so the resets step the buffer by 0.6 V and 0.3 V either way, and the last one
+* not at all.
+.param tick={1/13.824e6} start=1u edge=1n move=5n
+vsupply_reset vddr 0 {vdd}
+vsupply_reset_trim vddrt 0 {vdd}
+ibuffer_reset ibr 0 2u
+itrim_reset ibrt 0 2u
+vcm_source cmr 0 1.5
+rcm cmr vcm 100
+vbus busr 0 pwl(0 1.5 {start+12*tick+move} 1.5 {start+12*tick+move+edge} 2.1
++ {start+24*tick+move} 2.1 {start+24*tick+move+edge} 0.9 {start+36*tick+move} 0.9
++ {start+36*tick+move+edge} 1.8 {start+48*tick+move} 1.8 {start+48*tick+move+edge} 1.2
++ {start+60*tick+move} 1.2 {start+60*tick+move+edge} 1.5)
+rbus busr bus 1k
+xtransfer bus node k_t k_t_b vddr 0 tgate_node
+xreset node vcm k_rs k_rs_b vddr 0 tgate_node
+cnode_reset node 0 3.2p
+x4 vddr 0 ibr node outr trimr ota_buf
+x5 vddrt 0 ibrt trimr hi hi hi hi hi lo lo lo lo lo lo hi hi lo trim_dac
+cload_reset outr 0 5p
+ccomparator_reset outr 0 20f
+
+* Each control and its complement are driven through 200 Ohm with 1 ns edges, in place of the
+* level shifter.
+vt_high t_high 0 pulse(0 {vdd} {start+4*tick-edge/2} {edge} {edge} {8*tick-edge} {12*tick})
+vt_low t_low 0 pulse({vdd} 0 {start+4*tick-edge/2} {edge} {edge} {8*tick-edge} {12*tick})
+rt_high t_high k_t 200
+rt_low t_low k_t_b 200
+vrs_high rs_high 0 pulse(0 {vdd} {start+13*tick-edge/2} {edge} {edge} {2*tick-edge} {12*tick})
+vrs_low rs_low 0 pulse({vdd} 0 {start+13*tick-edge/2} {edge} {edge} {2*tick-edge} {12*tick})
+rrs_high rs_high k_rs 200
+rrs_low rs_low k_rs_b 200
+
 .save v(out) v(outs) i(vsupply) i(vsupply_trim)
-.save v(x1.f1) v(x1.f2) v(x1.o1) v(x1.o2) v(x1.g1) v(x1.g2)
-.save v(x3.f2) v(x3.o2)
+.save v(x1.f1) v(x1.f2) v(x1.o1) v(x1.op) v(x1.on) v(x1.g1) v(x1.g2)
+.save v(x3.f2) v(x3.on)
+.save v(outr) v(node) v(vcm) v(x4.f2)
 .tran 0.5n 9u
 
 .control
@@ -93,18 +131,54 @@ meas tran f2_min_v min v(x1.f2) from=0.99u to=9u
 meas tran f2_max_v max v(x1.f2) from=0.99u to=9u
 meas tran o1_min_v min v(x1.o1) from=0.99u to=9u
 meas tran o1_max_v max v(x1.o1) from=0.99u to=9u
-meas tran o2_min_v min v(x1.o2) from=0.99u to=9u
-meas tran o2_max_v max v(x1.o2) from=0.99u to=9u
+meas tran on_min_v min v(x1.on) from=0.99u to=9u
+meas tran on_max_v max v(x1.on) from=0.99u to=9u
+meas tran op_min_v min v(x1.op) from=0.99u to=9u
+meas tran op_max_v max v(x1.op) from=0.99u to=9u
 meas tran g1_min_v min v(x1.g1) from=0.99u to=9u
 meas tran g2_min_v min v(x1.g2) from=0.99u to=9u
 meas tran f2_min_one_pair_v min v(x3.f2) from=2.99u to=9u
 meas tran f2_max_one_pair_v max v(x3.f2) from=2.99u to=9u
-meas tran o2_min_one_pair_v min v(x3.o2) from=2.99u to=9u
-meas tran o2_max_one_pair_v max v(x3.o2) from=2.99u to=9u
+meas tran on_min_one_pair_v min v(x3.on) from=2.99u to=9u
+meas tran on_max_one_pair_v max v(x3.on) from=2.99u to=9u
+
+* RESET STEPS
+* The error of each reset is read 1 ns before its switch starts to open, against the output at the
+* end of the last reset, which starts from vcm and so holds only the offset. The release figure is
+* how far the floating node has moved by the time the next transfer closes, less the same move of
+* the last reset, whose switch charge is the same.
+let resets = 6
+let reset_error = vector(resets)
+let release = vector(resets)
+let k = 0
+while k < resets
+  let t_end = 1u + (12*k + 15)/13.824e6 - 1n
+  let t_next = t_end + 1/13.824e6
+  meas tran out_end find v(outr) at=$&t_end
+  meas tran node_end find v(node) at=$&t_end
+  meas tran node_next find v(node) at=$&t_next
+  let reset_error[k] = out_end
+  let release[k] = node_next - node_end
+  let k = k + 1
+end
+let reset_error_all = (reset_error - reset_error[resets-1])*1e3
+let release_all = (release - release[resets-1])*1e3
+let reset_error_mv = vecmax(abs(reset_error_all))
+let release_mv = vecmax(abs(release_all))
+meas tran vcm_end find v(vcm) at=$&t_end
+let reset_offset_mv = (reset_error[resets-1] - vcm_end)*1e3
+meas tran f2_max_reset_v max v(x4.f2) from=1.5u to=7u
+let k = 0
+while k < resets
+  let error_mv = reset_error_all[k]
+  let release_case_mv = release_all[k]
+  echo "reset $&k: error $&error_mv mV, release $&release_case_mv mV"
+  let k = k + 1
+end
 
 let settle_ns = vecmax(settle)
 let settle_one_pair_ns = vecmax(single)
 print settle single
-print supply_ua trim_supply_ua settle_ns settle_one_pair_ns
+print supply_ua trim_supply_ua settle_ns settle_one_pair_ns reset_error_mv release_mv reset_offset_mv
 .endc
 .end

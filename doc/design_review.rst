@@ -201,8 +201,9 @@ and ran short testbenches at tt and slow. Each finding, its fix and the run that
      - A step of about 2.5 mV in the accumulator's transfer near a node level of 1.27 V.
      - On its own it gives THD of -51.5 to -54.6 dBc, mostly HD3.
      - serious
-     - Cause found: the buffer is still slewing when the two-tick node reset opens. The fix in
-       the buffer is open.
+     - The buffer was still slewing when the two-tick node reset opened. It now has a class AB
+       output and a fold that keeps its current, and settles the reset to 1.6 to 4.7 mV; the
+       step is gone, and a bow of 0.62 mV in phases 0 and 1 is left.
      - accumulator bench ``linearity_error_mv`` (61 levels of 20 mV, the real second
        integrator holding v2).
    * - 23
@@ -216,9 +217,11 @@ and ran short testbenches at tt and slow. Each finding, its fix and the run that
      - The slow runs stop inside the buffer.
      - The folding node f2 went 0.26, 2.40, 0.33 V in 70 ns before the stop at 43.4 us.
      - serious
-     - Open. Diode clamps on the folding nodes held f2 under 0.93 V but stopped the tt run at
-       1.5 us, so they were withdrawn; with them the slow runs stopped at other output edges.
-     - ``ota_buf`` bench ``f2_max_v`` (row buffer_fold_swing).
+     - The fold's top sources carry more than both tails, so f2 stays under 0.36 V (diode
+       clamps, tried first, stopped the tt run at 1.5 us). The slow runs still stop, at other
+       output edges, where Newton's solution turns NaN.
+     - ``ota_buf`` bench ``f2_max_v`` (row buffer_fold_swing) and ``reset_error_mv`` (row
+       buffer_reset).
    * - 25
      - Testbenches that no row uses never run in CI, and the ota_int testbench stopped.
      - The ota_int transient stopped at its first step with rshunt.

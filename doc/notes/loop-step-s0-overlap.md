@@ -22,4 +22,4 @@ The loop with its whole-cell counts therefore follows its difference equations t
 
 ## Fix
 
-s0 must start after phi2e has opened, at tick 28 or later. The bus 0 reset and the direct branches then still have 23 ticks before tick 15. The change lies in the controller's phase decode and has not been made here, so the row loop_step_response is still missed on the schematic. The same overlap runs in the whole interpolator, where it can be expected to move the gain at 1.92 kHz too. No whole-interpolator run has been made to show it.
+s0 now starts at tick 28, one tick after phi2e has opened, which keeps the edges on the ticks that already carry them (phi2 and T1 move there too). The bus 0 reset and the direct branches still have 23 ticks before tick 15. The loop_step testbench now loads the loop with the polyphase networks themselves and their pads, driven by the controller's phases, and gave -75.7 dB at tt on the schematic (signoff run of the loop's configuration). The whole tone run at tt with the whole-unit capacitors and the new s0 gave a gain error of +0.053 dB, against +0.073 dB before both changes.

@@ -21,4 +21,4 @@ The wander came from the co-simulated controller, whose output lag changed from 
 
 ## Fix
 
-The 1 ps co-simulation unit (cosim-time-unit.md). What is left of the error is static and set by the accumulator and its buffer (accumulator-reset-release.md), and the solver's share of it is measured by `make tolerance` (below).
+The 1 ps co-simulation unit (cosim-time-unit.md). What is left of the error is static and set by the accumulator and its buffer (accumulator-reset-release.md), and the solver's share of it is small: the same tone run at tt with reltol 1e-4, abstol 1e-12 and vntol 1e-7 (`make tolerance`, ten times tighter than the configuration's) gave THD of -53.66 dBc against -53.81 dBc and a gain error of +0.0718 dB against +0.0732 dB, inside the 1 dB and 0.02 dB that CI's options may cost. Both runs were made before the whole-unit capacitors and the later start of s0. CI therefore keeps reltol 1e-3 and abstol 1e-11.

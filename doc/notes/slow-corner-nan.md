@@ -1,0 +1,51 @@
+# Whole-interpolator runs at slow: a NaN Newton solution at controller edges
+
+## Failure
+
+At slow every whole-interpolator run stops with "timestep too small" a few nanoseconds after an edge of the controller's outputs. The tone testbench cut to 2.2 us at slow stops at 2.10208 us with a step of 1.25e-20 s and names node ibias.
+
+## What the solver does at the stop
+
+- With ngspice's debug flag set, every Newton iteration after the last accepted point reports "node ibias is nan". The whole solution is NaN, and ibias is only the first node that is not held by a source. The NaN iterate is the starting point of the next try, so no shorter step recovers. The step is cut by 8 from the minimum (1e-19 s), which gives the 1.25e-20 s of every stop. itl4 of 4 or 100 and gmin 1e-15 give the same stop with the same iteration count.
+- The event list (`eprint`) of the 2.2 us run shows phi1, phi1e, s0 and trim5 switching at 2.102080 us, which is exactly the last accepted point. d_cosim stamps an output at the accepted point where it runs Icarus (here 2.062080 us, the first after the clock edge) and issues it 40 ns later. The circuit was quiet and the solver was taking its 10 ns cap, so the event fell on a point that the solver reached without cutting at it.
+- In that case the dac_bridge ramp is not resolved. The same deck with the core replaced by 5 fF loads shows c_phi1 at 0 V at 2.102080 us and at 1.08 V at the next point, 4.9 ns later. With the output delay at 40.37 ns or 43.7 ns the step is cut at the event and the ramp is crossed in steps of at most 58 ps. In the 60 us tone runs the largest step across a sync edge was 4.07 ns with 40 ns (the run that stopped at 43.4 us) and 113 ps with 40.37 ns.
+
+## What was cleared
+
+| Test (slow) | Outcome |
+|---|---|
+| Controller outputs replayed as PWL sources with 100 ps edges, first edge at 2.1016, 2.1020 and 2.10208 us | ran to 2.6 us |
+| Same, as time-dependent sources with no breakpoint (full swing inside one solver step) | ran to 2.3 us |
+| 30 level_up cells with kit inverters and switch loads, each given a full swing within one 10 ns step | ran to 4 us, no NaN |
+| One controller output held low at the core | holding phi1, s0 or trim5 passed, holding phi1e still stopped |
+| Junction areas | all 138 MOS of the netlist carry ad, as, pd and ps |
+
+The holding tests are not conclusive. A control run in which the core reads the bridge outputs through pass-through sources (no output held) also ran through, so any change of the matrix moves the Newton path enough to pass or fail. The level shifters alone never failed. No device of the core was found that needs a change.
+
+## Runs with the two solver-side changes
+
+| Deck (slow, reltol 1e-3, abstol 1e-11) | Output delay | Solver | Outcome | Time (user; wall for 60 us runs) |
+|---|---|---|---|---|
+| tone cut to 60 us | 40 ns | Sparse | stopped at 2.102 us | |
+| tone cut to 60 us | 40.37 ns | Sparse | ran to 60 us | 200 s |
+| tone cut to 60 us | 43.7 ns | Sparse | ran to 60 us | 192 s |
+| tone cut to 200 us | 40.37 ns | Sparse | stopped at 159.51 us | 496 s |
+| tone cut to 200 us | 43.7 ns | Sparse | stopped at 164.72 us | 489 s |
+| tone cut to 200 us | 40 ns | KLU | stopped at 4.127 us | 10 s |
+| calibrate, sample of seed 1, cut to 80 us | 40.37 ns | Sparse | stopped at 4.127 us | 13 s |
+| calibrate, same | 40 ns | KLU | stopped at 13.68 us | 31 s |
+| calibrate cut to 4.2 us; tone cut to 2.2 us | 40.37 ns; 40 ns | KLU | both ran through | |
+
+The later stops are NaN stops of the same kind. At 164.72 us and 4.127 us the step was cut at the event (4.19 ns and 2.27 ns before it), so the edge was resolved and Newton still diverged. Both long tone stops fall at tick 16 after sync, when phi2, phi2e, t0 and t0o rise with vin near 1.9 V. The 4.127 us edge (phi2 off, T1 on) is the one of the first stops in the convergence note.
+
+## Cause, as far as it is known
+
+A controller edge makes the core switch several level shifters, their transmission gates and the charge on the accumulator or the trim DAC within one Newton solve. At -40 C, where the off devices conduct almost nothing, Newton sometimes diverges into a NaN, and the NaN then stays in every retry. Output events that land on an accepted point make this more likely, because the 100 ps edge is then taken within a full step. A non-commensurate output delay carries the tone run past every old stop (2.1, 3.0, 4.1, 11 and 43 us), but neither it nor KLU alone removes the divergence.
+
+## Still open
+
+The device or node whose evaluation first becomes NaN has not been found. Catching it needs the iterates of the failing Newton solve, which ngspice does not print. The rows that need the slow corner stay pending.
+
+## Also seen: trim DAC bias start-up
+
+At slow the trim DAC's bias starts slowly. vbn is 0.11 V at 2 us, 0.60 V at 4 us and settles at 0.71 V near 5 us, and vcn reaches 0.81 V at 6 us and 1.12 V at 10 us (1.14 V final). The reference current reaches 10 uA at 1.5 us and enable comes at 2 us, so the sinks are off and the switch nodes float for the first microseconds after the preset code is loaded (trim DAC and bias alone, slow, scratch run).
