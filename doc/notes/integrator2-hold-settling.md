@@ -18,4 +18,4 @@ The ota_int testbench now holds v2 at 0.6 V above and below vcm and drives the r
 | slow | 2.43 mV | 1.98 mV |
 | fast | 4.58 mV | 3.86 mV |
 
-These are from the ota_int testbench on the schematic: the error of v2 at tick 14.9 of the third period against its value at tick 12.5, just before y2 connects. The rows integrator2_hold_high and integrator2_hold_low (at most 0.5 mV) are missed, and the fix lies in ota_int2, which needs about 1.6 times its present hold bandwidth into the Y branches.
+These are from the ota_int testbench on the schematic: the error of v2 at tick 14.9 of the third period against its value at tick 12.5, just before y2 connects. The rows integrator2_hold_high and integrator2_hold_low (at most 0.5 mV) are missed, and the fix lies in ota_int2, which needs about 1.6 times its present hold bandwidth into the Y branches. A reshaped ota_int2 at the same current meets both rows at every corner on the schematic (ota_int2-hold-bandwidth.md); it waits for the loop's layout to be redrawn.
