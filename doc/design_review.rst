@@ -210,9 +210,10 @@ and ran short testbenches at tt and slow. Each finding, its fix and the run that
      - The second integrator has not settled when the Y copies sample it.
      - v2 off by -4.4 and +6.4 mV at tick 15: HD2 of -60.9 dBc and +0.9% of gain.
      - serious
-     - The delayed copies sample over ticks 1 to 14. y2 alone still kicks v2 at tick 13.
-     - ``ota_int`` bench ``hold_error_high_mv`` and ``hold_error_low_mv`` with the real Y
-       branches; stability bench loaded by the real branches in hold.
+     - The delayed copies sample over ticks 1 to 14, and s0 waits for phi2e to open. y2 alone
+       still kicks v2 at tick 13; a faster ota_int2 waits for the loop's layout.
+     - ``ota_int_hold`` bench ``hold_error_high_mv`` and ``hold_error_low_mv`` with the real Y
+       branches; stability bench loaded by the real branches in hold; ``loop_step`` bench.
    * - 24
      - The slow runs stop inside the buffer.
      - The folding node f2 went 0.26, 2.40, 0.33 V in 70 ns before the stop at 43.4 us.

@@ -21,35 +21,36 @@ The circuit is the optimum-implementation switched-capacitor IIR interpolator of
 
 ## Results
 
-Every figure below is from a schematic (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them) simulated by `signoff run signoff/autoscip.toml` in `make test` on clean clones of commits 2aa9732 and 51e8750, which have the same circuits and benches and gave identical figures, with reltol 1e-3, abstol 1e-11, xtrtol 7 and rshunt 1e12. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V). The whole-interpolator benches run with the controller co-simulated in Icarus.
+Every figure below is from `signoff run` in `make test` on a clean clone of commit 24a544f, with reltol 1e-3, abstol 1e-11, xtrtol 7 and rshunt 1e12. The two-integrator loop is the drawn one, extracted for capacitance (`make layout`), in every bench that holds it; the other blocks are schematics (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them). The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V). The whole-interpolator benches run with the controller co-simulated in Icarus.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_tt, function (track error) | at most -30 dB | -31.8 dB | stopped at 43 us | -31.7 dB | tone |
-| gain_1k92 | within 0.2 dB | +0.196 dB | stopped | +0.188 dB | tone |
-| thd | at most -60 dBc | -41.7 dBc | stopped | -40.4 dBc | tone |
-| attenuation_76k8 | at least 25 dB | 29.1 dB | stopped at 11 us | 28.8 dB | stopband |
-| offset_calibrated | within 2 mV | -10.4 to +8.1 mV (4 of 5 samples) | all 5 stopped | -27.9 to +24.4 mV (4 of 5) | calibrate, 5 mismatch samples |
-| offset_uncalibrated (printed) | none | -11.1 to +5.8 mV | stopped | -11.7 to +10.8 mV | calibrate |
-| calibration_time | at most 128 Fs clocks | 72.04 | stopped | 72.04 | calibrate |
-| power | at most 650 uW | no figure (analog part 450 uW) | | | tone |
-| stability_integrator1 | at least 60 deg | 77.8 | 84.1 | 70.8 | stability |
-| stability_integrator2 | at least 60 deg | 74.3 | 82.3 | 65.0 | stability |
-| stability_buffer | at least 60 deg | 79.1 | 88.5 | 66.7 | stability |
-| buffer_overlap_low | at most 1.1 V, slow | | 0.731 V | | overlap |
+| function_tt, function (track error) | at most -30 dB | -40.7 dB | -40.0 dB | -42.0 dB | tone, extracted loop |
+| gain_1k92 | within 0.2 dB | +0.071 dB | +0.079 dB | +0.058 dB | tone, extracted loop |
+| thd | at most -60 dBc | -59.5 dBc | -61.0 dBc | -60.5 dBc | tone, extracted loop |
+| attenuation_76k8 | at least 25 dB | 29.7 dB | 29.7 dB | 29.7 dB | stopband, extracted loop |
+| offset_calibrated | within 2 mV | +0.16 to +1.09 mV (4 of 5 samples; sample 3 stopped at 178 us) | -0.14 and +1.21 mV (2 of 5; three stopped) | +0.31 to +1.21 mV (5 of 5) | calibrate, 5 mismatch samples |
+| offset_uncalibrated (printed) | none | UN+0.16 to +1.09 mV (4 of 5 samples; sample 3 stopped at 178 us) | UN-0.14 and +1.21 mV (2 of 5; three stopped) | UN+0.31 to +1.21 mV (5 of 5) | calibrate |
+| calibration_time | at most 128 Fs clocks | 72.04 | 72.04 | 72.04 | calibrate, runs that finish |
+| power | at most 650 uW | no figure (analog part 484 uW) | | | tone |
+| loop_step_response | at most -46 dB | -55.8 dB | -56.6 dB | -54.9 dB | loop_step, extracted loop alone |
+| stability_integrator1 | at least 60 deg | 77.9 | 84.0 | 70.9 | stability |
+| stability_integrator2 | at least 60 deg | 79.9 | 87.6 | 72.1 | stability, real Y branches in hold |
+| stability_buffer | at least 60 deg | 74.7 | 78.9 | 66.9 | stability |
+| buffer_overlap_low | at most 1.1 V, slow | | 0.730 V | | overlap |
 | buffer_overlap_high | at least 1.9 V, slow | | 2.194 V | | overlap |
 | trim_span | at least 40 mV | 47.2 | 51.2 | 43.5 | trim |
-| noise_stretch (.noise estimate) | at most 100 uVrms | 129 | 115 | 149 | noise |
+| noise_stretch (.noise estimate) | at most 100 uVrms | 139 | 124 | 160 | noise |
 | images, model_agreement | | no model yet | | | model |
 
-The last signoff line of both runs was SIGNOFF OPEN: every row that failed stands in `signoff/pending`. The main-function row function_tt is met at tt. The tone run at tt also gives images 53.3 dB below the tone and an uncalibrated offset of -21.4 mV at preset code 32; the run at fast gives 54.7 dB and -24.9 mV.
+The tone runs also give images 53.6, 52.2 and 55.2 dB below the tone at tt, slow and fast, and a sync period that spreads by at most 0.0007 tick. The project's own rows on the blocks (table.md of the run) are met but for those in `signoff/pending`. The autoscip configuration ended SIGNOFF OPEN. The loop configuration ended SIGNOFF FAIL in that run, only because its row was not yet listed: the loop meets it, but the bench's neighbours (bias, level shifters, the polyphase load) have no layout, so signoff holds the row open, and it now stands in `signoff/pending`.
 
 What is not met, and why (each has its note in `doc/notes/` and its row in `signoff/pending`):
 
-- At slow every whole-interpolator run stops with "timestep too small" right after an edge of the controller's outputs: the tone run at 43 us, the stopband run at 11 us, the five calibrate samples between 2.4 and 78 us (corner-convergence.md). The block benches run at slow.
-- THD is -41.7 dBc at tt, led by HD2; the output holds a static bow of about 8 mV peak to peak against H'(z) (thd.md).
-- The calibration search ends on wrong codes: the comparator decides against inputs of more than 10 mV. With the co-simulation timing of the first cut (outputs half a tick after each clock edge), the same sample at tt calibrates to -0.52 mV, so the present timing of the co-simulated controller's outputs is the cause (calibration-search.md, cosim-time-unit.md). One sample each at tt and fast stopped near the end of the search.
+- THD at tt is -59.5 dBc. The known contributors are a bow of 0.6 mV in the accumulator's phases 0 and 1 (accumulator bench) and the second integrator's hold error of 2 to 5 mV two ticks after y2's kick (ota_int_hold bench). A faster ota_int2 that meets the hold rows on the schematic waits for the loop's layout to be redrawn (ota_int2-hold-bandwidth.md).
+- Calibrate samples stop with "timestep too small" where Newton's solution turns NaN at an edge of the controller's outputs: slow samples 1 and 2 at 1.6 us, slow sample 3 at 118 us and tt sample 3 at 178 us (slow-corner-nan.md). Every run that finishes calibrates to within the row.
 - The power row needs the routed controller's power at 1.2 V and 13.824 MHz. In the tone bench the controller runs in co-simulation and draws nothing, so the bench prints `analog_power_uw` and gives `power_uw` only when the controller flow has written `build/controller/power_uw.txt`. That flow does not exist yet.
+- The buffer draws 52.8 uA at tt against its 45.5 uA share of the power budget, because its fold's top sources now carry more than both input tails (ota_buf-class-ab.md).
 
 ## Ports
 
@@ -110,14 +111,4 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 ## Speed
 
-Wall time of each whole-interpolator run in the CI run of the table above, with eight single-thread runs on eight cores; ngspice's CPU time was 90 to 97% of it (read from `ps` during the runs). The figures are from the run of 51e8750 unless named:
-
-| Bench | Simulated | Wall time at tt | At fast | At slow |
-|---|---|---|---|---|
-| tone | 609 us (2 + 30 + 200 Fs periods and start-up) | 72 min (75 min in the run that shared the cores) | 69 min | stopped after 4 min |
-| stopband | 609 us | 69 min | 67 min | stopped after 1 min |
-| calibrate | 205.5 us | 15 to 20 min a sample | 17 min a sample | stopped |
-
-The block benches take seconds each: stability 5 s, overlap, trim and noise 4 s each, bias 4 s, tgate 2 s, comparator 12 s, level_shift 29 s, ota_buf 41 s, ota_int 56 s (`signoff sim` at tt, one run at a time). The whole of `make test` took 72.5 minutes on a clean clone of 51e8750, 76 minutes for 2aa9732 while scratch runs shared the cores, and 58 minutes for an earlier commit with 40 fewer MOS devices (simulation-speed.md).
-
-The tone run is about 4.5 times its 15-minute budget. The tone deck at tt writes about 560 time points per Fs period, where the plan assumed 220; about 40 of them fall in each tick in which the controller's outputs switch, and 82% of the time goes to evaluating the 558 MOS models. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md`.
+The whole of `make test` took 49 minutes (2935 s) of wall time on a clean clone of 24a544f on 8 cores. Every whole-interpolator run now ends except the calibrate samples listed above. The tone runs (609 us) took about 36 to 40 minutes each, the stopband runs (218.5 us, fitted) about 13 minutes, and the calibrate samples (205.5 us) 12 to 17 minutes. `make speed` (tone deck cut to 24 us, tt) gives 2.8 s of CPU per simulated us and 679 time points per Fs period on that commit. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md` and `doc/notes/whole-cell-rounding.md`.
