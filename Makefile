@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/autoscip_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: tone speed crossings tolerance layout build netlist cosim search capacitors stimulus check-generated test clean
+.PHONY: tone speed crossings tolerance thd-mismatch layout build netlist cosim search capacitors stimulus check-generated test clean
 
 tone: build
 	$(SIGNOFF) sim signoff/autoscip.toml tone --corner tt
@@ -75,12 +75,19 @@ speed: build
 tolerance: build
 	$(SIGNOFF) sim benches/tolerance.toml tone --corner tt --out build/tolerance
 
-# CROSSINGS
-BLOCK_BENCHES := stability overlap trim noise ota_int ota_buf bias comparator level_shift tgate accumulator
+# THD AFTER CALIBRATION WITH MISMATCH
+# Five samples at slow on five cores, about an hour; the results go in doc/thd-mismatch.rst.
+thd-mismatch: build
+	$(SIGNOFF) sim benches/thd_mismatch.toml tone_cal --corner slow --samples 5 -j 5 --out build/thd-mismatch
 
+# CROSSINGS
+BLOCK_BENCHES := stability overlap trim noise ota_int ota_int_hold ota_buf bias comparator level_shift tgate accumulator
+
+# The shifters run even when a row of the ranges is missed, and the target then fails.
 crossings: build
-	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner ss_hot,ff_low_hot,ff_cold,tt_wcs,tt_bcs -j 3 --out build/crossings/ranges
-	$(SIGNOFF) sim benches/crossings.toml level_shift --corner sf_cold,fs_cold --out build/crossings/shifters
+	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner ss_hot,ff_low_hot,ff_cold,tt_wcs,tt_bcs -j 3 --out build/crossings/ranges; \
+	ranges=$$?; \
+	$(SIGNOFF) sim benches/crossings.toml level_shift --corner sf_cold,fs_cold -j 2 --out build/crossings/shifters && exit $$ranges
 
 # OFFSET SEARCH AGAINST A COMPARATOR MODEL
 search: build/search/search.vvp
@@ -97,6 +104,7 @@ capacitors: $(VENV)/ready
 stimulus: $(VENV)/ready
 	$(PYTHON) -m autoscip.stimulus tone tests/cases/tone_dac.inc
 	$(PYTHON) -m autoscip.stimulus stopband tests/cases/stopband_dac.inc
+	$(PYTHON) -m autoscip.stimulus tone_cal tests/cases/tone_cal_dac.inc
 
 # CI
 test: build

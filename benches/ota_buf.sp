@@ -37,10 +37,10 @@ ccomparator_single outs 0 20f
 
 * NODE RESET
 * A copy of the accumulator node: a bus source shares onto the node through tgate_node in ticks 4
-* to 11 of each 12-tick slot, and a second tgate_node resets the node to vcm in ticks 1 and 2 of
-* the next slot. The bus levels (moved 5 ns after each transfer opens) are 1.5, 2.1, 0.9, 1.8,
-* 1.2 and 1.5 V, so the resets step the buffer by 0.6 V and 0.3 V either way, and the last one
-* not at all.
+* to 11 of each 12-tick slot, and two tgate_node in parallel reset the node to vcm in ticks 1 and
+* 2 of the next slot. The bus levels (moved 5 ns after each transfer opens) are 1.5, 2.1, 0.9,
+* 1.8, 1.2 and 1.5 V, so the resets step the buffer by 0.6 V and 0.3 V either way, and the last
+* one not at all.
 .param tick={1/13.824e6} start=1u edge=1n move=5n
 vsupply_reset vddr 0 {vdd}
 vsupply_reset_trim vddrt 0 {vdd}
@@ -54,7 +54,8 @@ vbus busr 0 pwl(0 1.5 {start+12*tick+move} 1.5 {start+12*tick+move+edge} 2.1
 + {start+60*tick+move} 1.2 {start+60*tick+move+edge} 1.5)
 rbus busr bus 1k
 xtransfer bus node k_t k_t_b vddr 0 tgate_node
-xreset node vcm k_rs k_rs_b vddr 0 tgate_node
+xreset_first node vcm k_rs k_rs_b vddr 0 tgate_node
+xreset_second node vcm k_rs k_rs_b vddr 0 tgate_node
 cnode_reset node 0 3.2p
 x4 vddr 0 ibr node outr trimr ota_buf
 x5 vddrt 0 ibrt trimr hi hi hi hi hi lo lo lo lo lo lo hi hi lo trim_dac

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. Each finding below was shown with a failing case worked by hand. The table gives the fix
-that the design carries and the test or run that covers it. Findings 10 and 13, and the cases
-whose parts are not built yet, are listed as coming with those parts.
+that the design carries and the test or run that covers it. Finding 13, and the cases whose
+parts are not built yet, are listed as coming with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ whose parts are not built yet, are listed as coming with those parts.
      - Input NMOS loaded by 2.1 times the PMOS current of CI's slow corner.
      - moderate
      - Crossing runs at sf and fs with vddl 1.08 V.
-     - comes with the crossings (doc/crossings.rst, not written yet).
+     - level_shift bench at sf_cold and fs_cold (``make crossings``, doc/crossings.rst).
    * - 11
      - Offsets reach the three output phases with different weights.
      - X weights of 0.045, -0.028, -0.092 give spurs at Fs and 2Fs.
@@ -211,7 +211,8 @@ and ran short testbenches at tt and slow. Each finding, its fix and the run that
      - v2 off by -4.4 and +6.4 mV at tick 15: HD2 of -60.9 dBc and +0.9% of gain.
      - serious
      - The delayed copies sample over ticks 1 to 14, and s0 waits for phi2e to open. y2 alone
-       still kicks v2 at tick 13; a faster ota_int2 waits for the loop's layout.
+       still kicked v2 at tick 13, so ota_int2 was reshaped for more gm per microampere at the
+       same current (hold error 0.27 mV at most) and the loop's layout redrawn with it.
      - ``ota_int_hold`` bench ``hold_error_high_mv`` and ``hold_error_low_mv`` with the real Y
        branches; stability bench loaded by the real branches in hold; ``loop_step`` bench.
    * - 24

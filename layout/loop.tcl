@@ -408,20 +408,22 @@ proc draw_block {rows ports {minimum_tracks {}}} {
 proc ota_rows {cell prefix nets} {
     lassign $nets vdd vss ib inp inn out
     foreach net {tail d1 x z} {set $net ${prefix}_$net}
+    set mirror {w 5 l 2 nf}
     if {$cell eq "ota_int"} {
         set output_fingers 8
-        set sink_fingers 4
+        set sink [concat $mirror 4]
+        set pair {w 10 l 1 nf 1}
+        set load {w 2.5 l 2 nf 1}
         set resistor_length 15
         set compensation_side 30
     } else {
         set output_fingers 12
-        set sink_fingers 6
-        set resistor_length 25
-        set compensation_side 40
+        set sink {w 5 l 1 nf 12}
+        set pair {w 10 l 1 nf 3}
+        set load {w 5 l 1 nf 1}
+        set resistor_length 22
+        set compensation_side 28
     }
-    set mirror {w 5 l 2 nf}
-    set pair {w 10 l 1 nf 1}
-    set load {w 2.5 l 2 nf 1}
     set gap $::device_gap
     return [list \
         [list 0 [list pmos ${prefix}_m0 [list $ib $ib $vdd $vdd] {w 4 l 2 nf 1}] \
@@ -435,7 +437,7 @@ proc ota_rows {cell prefix nets} {
               $gap [list nmos ${prefix}_m4a [list $x $d1 $vss $vss] $load] \
               $gap [list nmos ${prefix}_m4b [list $x $d1 $vss $vss] $load] \
               $gap [list nmos ${prefix}_m3b [list $d1 $d1 $vss $vss] $load] \
-              $gap [list nmos ${prefix}_m6 [list $out $x $vss $vss] [concat $mirror $sink_fingers]]] \
+              $gap [list nmos ${prefix}_m6 [list $out $x $vss $vss] $sink]] \
         [list 0 [list rppd ${prefix}_r1 [list $x $z $vss] [list w 0.5 l $resistor_length]] \
               $gap [list mim ${prefix}_c1 [list $z $out] [list w $compensation_side]]]]
 }

@@ -144,18 +144,22 @@ module autoscip_ctrl (
   // Registered so that every output changes on the clock edge with no decode glitch. The
   // edges share 12 ticks of the 36, because every tick with an edge costs the analog
   // simulation far more than a quiet one.
+  // The node reset stays closed while the controller is held or disabled, so that the
+  // buffer's input sits at vcm while its bias starts, instead of floating on the input pair.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {phi1, phi1e, phi2, phi2e, rs, s0, s1, s2, s2e, s2o} <= '0;
+      {phi1, phi1e, phi2, phi2e, s0, s1, s2, s2e, s2o} <= '0;
       {t0, t1, t2, t0e, t0o, t1e, t1o, az, latch, sync} <= '0;
+      rs <= 1'b1;
     end else begin : decode
       logic [5:0] next;
       logic       next_odd;
       next     = (!running || period_end) ? 6'd0 : tick + 6'd1;
       next_odd = (!running) ? 1'b0 : (period_end ? ~odd : odd);
       if (!en) begin
-        {phi1, phi1e, phi2, phi2e, rs, s0, s1, s2, s2e, s2o} <= '0;
+        {phi1, phi1e, phi2, phi2e, s0, s1, s2, s2e, s2o} <= '0;
         {t0, t1, t2, t0e, t0o, t1e, t1o, az, latch, sync} <= '0;
+        rs <= 1'b1;
       end else begin
         phi1  <= next < 13;
         phi1e <= next < 12;

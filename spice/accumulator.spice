@@ -12,7 +12,10 @@ xpad1 bus1 vcm cap_pad1
 xpad2 bus2 vcm cap_pad2
 
 * NODE
-xreset node vcm rs rs_b vdd vss tgate_node
+* The reset is two node switches in parallel. One alone left the node 3.5 mV off vcm after its
+* two ticks at ss, 3.0 V, 125 C (doc/notes/ota_buf-reset-hot.md).
+xreset_first node vcm rs rs_b vdd vss tgate_node
+xreset_second node vcm rs rs_b vdd vss tgate_node
 xt0 bus0 node t0 t0_b vdd vss tgate_node
 xt1 bus1 node t1 t1_b vdd vss tgate_node
 xt2 bus2 node t2 t2_b vdd vss tgate_node

@@ -267,3 +267,28 @@ def test_average_power():
     assert power == pytest.approx(3.3 * 2e-4 + 1.2e-6, rel=0.01)
     with pytest.raises(measure.RecordError):
         measure.average_power(time, [(3.3, current)], 0.0, 2e-6)
+
+
+def test_distortion_share_of_a_cubic_and_a_square_deviation(clean):
+    _, ideal = clean
+    amplitude = abs(measure.spectrum(ideal, N_OUT)[1])
+    levels = [np.linspace(-0.55, 0.55, 61)] * 3
+    # k y^3 on a tone of amplitude a gives a third harmonic of k a^3 / 4
+    cubic = [0.01 * level ** 3 for level in levels]
+    expected = 20 * math.log10(0.01 * amplitude ** 3 / 4 / amplitude)
+    assert measure.residue_thd_dbc(levels, cubic, ideal) == pytest.approx(expected, abs=0.05)
+    # k y^2 gives a second harmonic of k a^2 / 2
+    square = [0.02 * level ** 2 for level in levels]
+    expected = 20 * math.log10(0.02 * amplitude / 2)
+    assert measure.residue_thd_dbc(levels, square, ideal) == pytest.approx(expected, abs=0.05)
+    # A straight residue adds no harmonics
+    assert measure.residue_thd_dbc(levels, [0.01 * level for level in levels], ideal) < -200
+
+
+def test_distortion_share_refuses_a_tone_beyond_the_measured_levels(clean):
+    _, ideal = clean
+    narrow = [np.linspace(-0.3, 0.3, 31)] * 3
+    with pytest.raises(measure.RecordError):
+        measure.residue_thd_dbc(narrow, [0 * level for level in narrow], ideal)
+    with pytest.raises(measure.RecordError):
+        measure.residue_thd_dbc(narrow, [0 * level for level in narrow], ideal[:-3])

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Integrator 2 OTA: ota_int resized for the 8.4 pF hold load at unity feedback, about 42 uA} -400 -560 0 0 0.25 0.25 {}
-T {Same topology. Larger output stage and Cc, nulling zero placed near the load pole.} -400 -535 0 0 0.25 0.25 {}
+T {Same topology. Short, wide devices for gm per uA, since both OTAs share 250 uW.} -400 -535 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=ib}
@@ -71,12 +71,12 @@ C {devices/lab_pin.sym} 750 -220 0 1 {name=l18 sig_type=std_logic lab=out}
 T {W/L 60/2: 30 uA source, stays saturated at 2.22 V out} 640 -205 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
 l=1u
-w=20u
-ng=2
+w=60u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=5.8p ad=2.9p ps=41.16u pd=20.58u
+as=11.6p ad=8.7p ps=82.32u pd=61.74u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N -20 0 -50 0 {lab=inn}
@@ -87,15 +87,15 @@ N 20 0 50 0 {lab=tail}
 C {devices/lab_pin.sym} 50 0 0 1 {name=l21 sig_type=std_logic lab=tail}
 N 20 30 50 30 {lab=d1}
 C {devices/lab_pin.sym} 50 30 0 1 {name=l22 sig_type=std_logic lab=d1}
-T {W/L 20/1: moderate inversion at 5 uA for gm, small input capacitance} -60 45 0 0 0.15 0.15 {}
+T {W/L 60/1: near weak inversion at 5 uA, 85 uS for the hold bandwidth} -60 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2
 l=1u
-w=20u
-ng=2
+w=60u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=5.8p ad=2.9p ps=41.16u pd=20.58u
+as=11.6p ad=8.7p ps=82.32u pd=61.74u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 280 0 250 0 {lab=inp}
@@ -106,15 +106,15 @@ N 320 0 350 0 {lab=tail}
 C {devices/lab_pin.sym} 350 0 0 1 {name=l25 sig_type=std_logic lab=tail}
 N 320 30 350 30 {lab=x}
 C {devices/lab_pin.sym} 350 30 0 1 {name=l26 sig_type=std_logic lab=x}
-T {W/L 20/1: matched to M1} 240 45 0 0 0.15 0.15 {}
+T {W/L 60/1: matched to M1} 240 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M3
-l=2u
-w=5u
-ng=1
+l=1u
+w=10u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=1.45p ad=1.45p ps=10.58u pd=10.58u
+as=2.9p ad=1.45p ps=21.16u pd=10.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N -20 250 -50 250 {lab=d1}
@@ -125,15 +125,15 @@ N 20 250 50 250 {lab=vss}
 C {devices/lab_pin.sym} 50 250 0 1 {name=l29 sig_type=std_logic lab=vss}
 N 20 280 50 280 {lab=vss}
 C {devices/lab_pin.sym} 50 280 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {W/L 5/2: load mirror, long L for first-stage gain} -60 295 0 0 0.15 0.15 {}
+T {W/L 10/1: one sixth of M6, so the first stage sees matched drains} -60 295 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 250 0 0 {name=M4
-l=2u
-w=5u
-ng=1
+l=1u
+w=10u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=1.45p ad=1.45p ps=10.58u pd=10.58u
+as=2.9p ad=1.45p ps=21.16u pd=10.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 280 250 250 250 {lab=d1}
@@ -144,15 +144,15 @@ N 320 250 350 250 {lab=vss}
 C {devices/lab_pin.sym} 350 250 0 1 {name=l33 sig_type=std_logic lab=vss}
 N 320 280 350 280 {lab=vss}
 C {devices/lab_pin.sym} 350 280 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {W/L 5/2: matched to M3} 240 295 0 0 0.15 0.15 {}
+T {W/L 10/1: matched to M3} 240 295 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 250 0 0 {name=M6
-l=2u
-w=30u
-ng=6
+l=1u
+w=60u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=5.8p ad=4.35p ps=42.32u pd=31.74u
+as=10.15p ad=8.7p ps=74.06u pd=63.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 680 250 650 250 {lab=x}
@@ -163,10 +163,10 @@ N 720 250 750 250 {lab=vss}
 C {devices/lab_pin.sym} 750 250 0 1 {name=l37 sig_type=std_logic lab=vss}
 N 720 280 750 280 {lab=vss}
 C {devices/lab_pin.sym} 750 280 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {W/L 30/2: six times M3 at six times its current, gm for the 8.4 pF pole} 640 295 0 0 0.15 0.15 {}
+T {W/L 60/1: 0.45 mS at 30 uA, output pole of the 8.4 pF hold load above the UGF} 640 295 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 500 -20 0 0 {name=R1
 w=0.5u
-l=25u
+l=22u
 model=rppd
 body=vss
 spiceprefix=X
@@ -177,11 +177,11 @@ N 500 -50 500 -70 {lab=x}
 C {devices/lab_pin.sym} 500 -70 0 0 {name=l39 sig_type=std_logic lab=x}
 N 500 10 500 30 {lab=z}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l40 sig_type=std_logic lab=z}
-T {rppd 0.5/25, about 13 kOhm: zero near the 8.4 pF output pole} 520 -30 0 0 0.15 0.15 {}
+T {rppd 0.5/22, about 11 kOhm: zero near the 8.4 pF output pole, PM above 60 deg at slow} 520 -30 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 500 150 0 0 {name=C1
 model=cap_cmim
-w=40u
-l=40u
+w=28u
+l=28u
 m=1
 spiceprefix=X
 }
@@ -189,7 +189,7 @@ N 500 120 500 100 {lab=z}
 C {devices/lab_pin.sym} 500 100 0 0 {name=l41 sig_type=std_logic lab=z}
 N 500 180 500 200 {lab=out}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l42 sig_type=std_logic lab=out}
-T {cmim 40 x 40 um, 2.4 pF: GBW about 4 MHz, output pole above it at 8.4 pF} 520 140 0 0 0.15 0.15 {}
+T {cmim 28 x 28 um, 1.2 pF: hold UGF about 8 MHz with the faster output stage} 520 140 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1000 0 0 0 {name=C10
 m=1
 value=5f

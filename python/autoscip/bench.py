@@ -14,6 +14,7 @@ DAC_WINDOW = (16, 30)    # ticks after sync in which the bench DAC may move: phi
 CUT_TONE_US = 24.0       # simulated time of the cut tone deck
 ACCUMULATOR_PERIODS = 122   # 61 levels of v2, two Fs periods each
 SAMPLE_END_TICKS = 15    # every polyphase branch stops sampling here
+DAC_START_V = 0.01       # the first level after the hold is 0.148 V above vcm
 
 
 def corner_supplies():
@@ -36,7 +37,7 @@ def record(folder, name):
     periods = len(x)
     if periods < measured + stimulus.RESET_PERIODS:
         raise measure.RecordError(f"only {periods} whole Fs periods in the record")
-    return time, edges, x, y, (i_vdd, i_vddl)
+    return time, edges, x, y, (i_vdd, i_vddl), (vin_port, vcm)
 
 
 def window(x, y, count):
@@ -44,7 +45,11 @@ def window(x, y, count):
 
 
 def tone(folder):
-    time, edges, x, y, (i_vdd, i_vddl) = record(folder, "tone")
+    return tone_result(*record(folder, "tone")[:5])
+
+
+def tone_result(time, edges, x, y, currents):
+    i_vdd, i_vddl = currents
     result = design.design()
     ideal = design.ideal(x, result.numerator_mod, result.denominator_mod)
     x_rec, y_rec = window(x, y, stimulus.RECORD_PERIODS)
@@ -74,12 +79,38 @@ def tone(folder):
 
 
 def stopband(folder):
-    _, edges, x, y, _ = record(folder, "stopband")
+    _, edges, x, y, _, _ = record(folder, "stopband")
     x_rec, y_rec = window(x, y, stimulus.FIT_PERIODS)
     return {
         "attenuation_db": measure.attenuation_fit_db(x_rec, y_rec),
         "sync_spread_ticks": measure.sync_spread_ticks(edges, stimulus.TICK),
     }
+
+
+def tone_cal(folder):
+    """Tone figures after the offset search, with the time that it took and the code that it left."""
+    time, edges, x, y, currents, (vin_port, vcm) = record(folder, "tone_cal")
+    figures = tone_result(time, edges, x, y, currents)
+    code_time, (enable, done, *bits) = measure.read_columns(os.path.join(folder, "tone_cal_code.txt"), 8)
+    tick = stimulus.TICK
+    enabled = measure.rising_edges(code_time, enable, SYNC_THRESHOLD)
+    finished = measure.rising_edges(code_time, done, SYNC_THRESHOLD)
+    if len(enabled) != 1 or len(finished) != 1:
+        raise measure.RecordError("expected one rising edge of en and one of done")
+
+    # DAC start against done
+    instants = edges + (measure.INPUT_TICK - measure.SAMPLE_LEAD_TICKS) * tick
+    levels = measure.at(time, vin_port, instants) - measure.at(time, vcm, instants)
+    moved = np.nonzero(np.abs(levels) > DAC_START_V)[0]
+    if len(moved) == 0:
+        raise measure.RecordError("the DAC never left vcm")
+    if moved[0] == 0 or edges[moved[0] - 1] + DAC_WINDOW[0] * tick <= finished[0]:
+        raise measure.RecordError("the DAC left vcm before done")
+
+    code = sum(int(bit[-1] > SYNC_THRESHOLD) << (5 - index) for index, bit in enumerate(bits))
+    figures["done_clocks"] = (finished[0] - enabled[0]) / (36 * tick)
+    figures["trim_code"] = code
+    return figures
 
 
 def calibrate(folder):
@@ -123,20 +154,34 @@ def accumulator(folder):
     values = measure.at(time, v2, instants) - measure.at(time, vcm, instants)
     weights = design.design().weights
     slots = y[: design.L * periods].reshape(-1, design.L)
-    residues, gains = [], []
+    levels, residues, gains, offsets = [], [], [], []
     for phase in range(design.L):
         charge = weights[f"y{phase}"] * values[1:periods]
         if phase + 3 <= 4:
             charge = charge + weights[f"y{phase + 3}"] * values[: periods - 1]
         output = slots[1:, phase]
         slope, intercept = np.polyfit(charge, output, 1)
-        residues.append(np.abs(output - (slope * charge + intercept)).max())
+        levels.append(output)
+        residues.append(output - (slope * charge + intercept))
         gains.append(-slope)
+        offsets.append(intercept)
+
+    # Share of the tone's THD: the deviations applied to the ideal 1.92 kHz output at its offset
+    tone = ideal_tone() + np.mean(offsets)
     return {
-        "linearity_error_mv": 1e3 * max(residues),
+        "linearity_error_mv": 1e3 * max(np.abs(r).max() for r in residues),
         "phase_gain_spread_pct": 100 * (max(gains) - min(gains)) / np.mean(gains),
         "node_gain": float(np.mean(gains)),
+        "thd_share_dbc": measure.residue_thd_dbc(levels, residues, tone),
     }
+
+
+def ideal_tone():
+    """One period of the tone bench's ideal output at 3Fs, from three periods of its input."""
+    result = design.design()
+    x = stimulus.staircase(stimulus.TONES["tone"], stimulus.RECORD_PERIODS) - stimulus.VCM
+    output = design.ideal(np.tile(x, 3), result.numerator_mod, result.denominator_mod)
+    return output[-measure.OUTPUT_RECORD:]
 
 
 BOLTZMANN = 1.380649e-23
@@ -218,7 +263,7 @@ def speed(folder):
     }
 
 
-BENCHES = {"loop_step": step.figures, "speed": speed, "noise": noise, "tone": tone, "stopband": stopband, "calibrate": calibrate, "accumulator": accumulator}
+BENCHES = {"loop_step": step.figures, "speed": speed, "noise": noise, "tone": tone, "tone_cal": tone_cal, "stopband": stopband, "calibrate": calibrate, "accumulator": accumulator}
 
 
 def main(argv=None):

@@ -212,6 +212,39 @@ def attenuation_fit_db(x, y, stop_bin=STOP_BIN):
     return db(passband / stopband)
 
 
+# DISTORTION SHARE
+RESIDUE_DEGREE = 5           # polynomial through a block's measured deviation from a line
+RESIDUE_REACH = 0.05         # V that a record may pass the measured levels by
+
+
+def residue_thd_dbc(levels, residues, record):
+    """THD that static deviations from a straight line add to a coherent record at 3Fs.
+
+    levels[p] and residues[p] are the output levels of phase p and their deviations from the
+    line through them, as a block bench measured them. record holds one period of the tone, and
+    phase p takes its samples p, p + L and so on.
+    """
+    record = np.asarray(record, float)
+    if record.size != OUTPUT_RECORD:
+        raise RecordError(f"record holds {record.size} samples, {OUTPUT_RECORD} needed")
+    error = np.zeros(record.size)
+    for phase in range(design.L):
+        level = np.asarray(levels[phase], float)
+        deviation = np.asarray(residues[phase], float)
+        if level.size <= RESIDUE_DEGREE:
+            raise RecordError(f"phase {phase} has {level.size} levels, too few for the fit")
+        values = record[phase::design.L]
+        if values.min() < level.min() - RESIDUE_REACH or values.max() > level.max() + RESIDUE_REACH:
+            raise RecordError(f"the tone leaves the levels that phase {phase} was measured at")
+        error[phase::design.L] = np.polyval(np.polyfit(level, deviation, RESIDUE_DEGREE), values)
+    tone = abs(spectrum(record, OUTPUT_RECORD)[TONE_BIN])
+    if tone == 0:
+        raise RecordError("the record holds no tone")
+    distortion = spectrum(error, OUTPUT_RECORD)
+    harmonics = math.sqrt(sum(abs(distortion[k]) ** 2 for k in HARMONICS))
+    return db(max(harmonics, 1e-300) / tone)
+
+
 # POWER
 def average_power(time, supplies, start, stop):
     """Mean of the sum of v*i over [start, stop]; supplies is a list of (volts, current drawn)."""

@@ -48,7 +48,7 @@ The tone runs also give images 53.6, 52.2 and 55.2 dB below the tone at tt, slow
 What is not met, and why (each has its note in `doc/notes/` and its row in `signoff/pending`):
 
 - THD at tt is -59.5 dBc. The known contributors are a bow of 0.6 mV in the accumulator's phases 0 and 1 (accumulator bench) and the second integrator's hold error of 2 to 5 mV two ticks after y2's kick (ota_int_hold bench). A faster ota_int2 that meets the hold rows on the schematic waits for the loop's layout to be redrawn (ota_int2-hold-bandwidth.md).
-- Calibrate samples stop with "timestep too small" where Newton's solution turns NaN at an edge of the controller's outputs: slow samples 1 and 2 at 1.6 us, slow sample 3 at 118 us and tt sample 3 at 178 us (slow-corner-nan.md). Every run that finishes calibrates to within the row.
+- Calibrate samples stop with "timestep too small" where Newton's solution turns NaN at an edge of the controller's outputs, at tick 16 or 28 after sync (slow-corner-nan.md). The start-up stops of slow samples 1 and 2 are mended, because the node reset now stays closed until enable. Every run that finishes calibrates to within the row.
 - The power row needs the routed controller's power at 1.2 V and 13.824 MHz. In the tone bench the controller runs in co-simulation and draws nothing, so the bench prints `analog_power_uw` and gives `power_uw` only when the controller flow has written `build/controller/power_uw.txt`. That flow does not exist yet.
 - The buffer draws 52.8 uA at tt against its 45.5 uA share of the power budget, because its fold's top sources now carry more than both input tails (ota_buf-class-ab.md).
 
@@ -102,7 +102,8 @@ The benches take every input and output sample from the sync port alone, and the
 | `make search` | the controller's offset search in Icarus against a comparator model, 603 runs (12 s); CI runs it as the bench `search` |
 | `make speed` | the tone deck cut to 24 us at tt, printing CPU per simulated us and time points per Fs period (1 minute) |
 | `make tolerance` | the tone bench at tt with the solver's tolerances tightened tenfold (about 75 minutes alone) |
-| `make crossings` | every block bench at the crossings of the specification's ranges, and the shifters at sf and fs (about 15 minutes) |
+| `make thd-mismatch` | the tone bench after the offset search, at slow with five mismatch samples (about an hour on five cores); results in `doc/thd-mismatch.rst` |
+| `make crossings` | every block bench at the crossings of the specification's ranges, and the shifters at sf and fs (about 16 minutes); results in `doc/crossings.rst` |
 | `make capacitors`, `make stimulus` | regenerate the capacitor cells and the DAC staircases |
 
 Each whole-interpolator run writes `progress: N us simulated` to its log (build/signoff/autoscip/spec/BENCH/CORNER/run.log) every four Fs periods.

@@ -16,9 +16,7 @@ The stability testbench gave a hold unity-gain frequency of only 3.38 MHz at tt,
 
 Both stages spent their current in strong inversion. At tt the output device gave 0.26 mS at 30 uA (gm/Id about 8.6) and each input device 61 uS at 5 uA, so the Miller capacitor had to be 2.4 pF to hold the output pole of the 8.4 pF load above the unity-gain frequency. At fast (125 C) gm/Id of the output device fell to 7.3, which made that corner the slowest. The hold loop settles with a time constant near 0.7 tick, so two ticks after the kick about 6% of it is left.
 
-## Fix, not in the design yet
-
-The redesign below was made and measured on the schematic, but it is not in the design, because the drawn loop holds the first ota_int2 and a schematic that differs from the layout would fail LVS. It goes in with the loop's layout redrawn to these sizes, and with the start-up stop at the end of this note cleared.
+## Fix
 
 The supply current stays at 42 uA, because the two integrator OTAs already draw 244 uW of the 250 uW budget at tt. The devices were reshaped for more transconductance per microampere instead:
 
@@ -52,8 +50,10 @@ A scan of Cc and the nulling resistor on the stability testbench at fast, not ke
 
 ## Drawn loop
 
-The drawn loop holds the first ota_int2, so its layout must be redrawn to these sizes before the whole-interpolator benches can see the faster hold. Until then the rows integrator2_hold_high and integrator2_hold_low stay missed with the first OTA's figures.
+The loop's layout is redrawn with these sizes (layout/loop.tcl). Each half of the input pair is W/L 30/1 in three fingers, each half of the load mirror 5/1, and the output device has twelve fingers of 5/1. DRC is clean and LVS matches (`signoff run signoff/loop.toml --only drc,lvs`).
 
 ## Start-up stop in the cut tone deck
 
-With this OTA in the schematic loop and the buffer whose nulling resistors are rppd 1/100, the tone deck cut to 24 us (`make speed`, tt) stops with "timestep too small" at 1.551 us, naming ibias, just after the bias ramp and the reset release. The nodes that move by a volt in the last steps are the buffer's folding nodes (f1 and f2). Up to the stop, the accumulator node, f1, f2 and vout follow the run with the first OTA to the millivolt, and that run goes on to 24 us. With this OTA and the buffer's earlier rppd 1/30 resistors the deck runs to 24 us (2.54 s of CPU per simulated us, 646 time points per period). The stop therefore sits in the buffer's start-up, and this OTA only changes the time steps that lead to it.
+On the schematic loop, with this OTA in the schematic loop and the buffer whose nulling resistors are rppd 1/100, the tone deck cut to 24 us (`make speed`, tt) stops with "timestep too small" at 1.551 us, naming ibias, just after the bias ramp and the reset release. The nodes that move by a volt in the last steps are the buffer's folding nodes (f1 and f2). Up to the stop, the accumulator node, f1, f2 and vout follow the run with the first OTA to the millivolt, and that run goes on to 24 us. With this OTA and the buffer's earlier rppd 1/30 resistors the deck runs to 24 us (2.54 s of CPU per simulated us, 646 time points per period). The stop therefore sits in the buffer's start-up, and this OTA only changes the time steps that lead to it.
+
+With the extracted loop and the present buffer (class AB, rppd 1/100) the same cut deck runs to its end at tt: 3.24 s of CPU per simulated us and 674 time points per period (`signoff sim benches/speed/speed.toml tone_cut --corner tt`, with three other workers' runs on the machine).

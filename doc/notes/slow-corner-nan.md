@@ -1,8 +1,19 @@
-# Whole-interpolator runs at slow: a NaN Newton solution at controller edges
+# Whole-interpolator runs at slow: a NaN Newton solution at start-up and at controller edges
 
 ## Failure
 
-At slow every whole-interpolator run stops with "timestep too small" a few nanoseconds after an edge of the controller's outputs. The tone testbench cut to 2.2 us at slow stops at 2.10208 us with a step of 1.25e-20 s and names node ibias.
+At slow every whole-interpolator run stops with "timestep too small" a few nanoseconds after an edge of the controller's outputs. The tone testbench cut to 2.2 us at slow stops at 2.10208 us with a step of 1.25e-20 s and names node ibias. In the calibrate bench at slow (five mismatch samples, extracted loop, commit 6dd2031), samples 1 and 2 stopped at 1.607 and 1.600 us, before the controller had driven a single edge, and sample 3 at 117.842 us.
+
+## Stops in the start-up: the buffer's input floated
+
+Before enable the controller held every switch open, so the accumulator node, which is the buffer's input, was tied to nothing. The bias ramps from 1 us to 1.5 us, and while ib_buf came up the input pair of ota_buf pulled the node through its gate capacitance: in sample 1 the node went from 0.63 V at 1.5 us to 1.46 V at 1.595 us and back to 1.13 V at 1.607 us, while f2 fell by a volt in the last 3.5 ns step and o1a rose by 0.47 V. The buffer was a follower with a floating input, starting up at -40 C, and Newton diverged there.
+
+The controller now closes the node reset (rs) while rst_n is low and while en is low, so the node sits at vcm while the bias starts. rs opens at the first clock edge after enable, as before, and every later output keeps its timing, so the tone, stopband and calibrate records after enable are unchanged in timing. Only the state before enable differs: the node and vout now start from vcm. `make search` still passes (603 runs, no code outside half an LSB, done_clocks_max 72.028).
+
+| Run (calibrate at slow, cut to 4 us, seeds 1 to 12, deck written by signoff sim and rerun in ngspice) | Outcome |
+|---|---|
+| commit 6dd2031 | seeds 1 and 2 stopped at 1.607 and 1.600 us, seeds 3 to 12 ran to 4 us |
+| node reset closed before enable | all twelve ran to 4 us |
 
 ## What the solver does at the stop
 
@@ -42,9 +53,31 @@ The later stops are NaN stops of the same kind. At 164.72 us and 4.127 us the st
 
 A controller edge makes the core switch several level shifters, their transmission gates and the charge on the accumulator or the trim DAC within one Newton solve. At -40 C, where the off devices conduct almost nothing, Newton sometimes diverges into a NaN, and the NaN then stays in every retry. Output events that land on an accepted point make this more likely, because the 100 ps edge is then taken within a full step. A non-commensurate output delay carries the tone run past every old stop (2.1, 3.0, 4.1, 11 and 43 us), but neither it nor KLU alone removes the divergence.
 
+## Where the edge stops fall
+
+Every edge stop of the calibrate runs at slow lies on an accepted time point that is exactly an output event of the controller (0.053 tick after a clock edge), and the solve after it fails. They fall at two ticks of the Fs period only:
+
+| Run (calibrate, slow) | Stop | Tick after sync | Outputs that change |
+|---|---|---|---|
+| commit 6dd2031, sample 3 (scratch rerun, every node saved from 117.5 us) | 117.842 us | 16 | phi2, phi2e, t0, t0e or t0o rise |
+| node reset closed before enable, sample 3 | 60.551 us | 16 | same |
+| node reset closed before enable, sample 4 | 19.752 us | 28 | phi2 falls, s0, t1, t1e or t1o rise |
+| node reset closed before enable, sample 5 | 53.606 us | 28 | same |
+
+The 4.127 us stop of the tone deck (phi2 off, T1 on) and the two long tone stops (tick 16) in the tables above are the same two edges. At both, phi2 toggles in the loop while a T switch joins a bus to the node and the delayed copies (x3, y3 or x4, y4), whose two plates have floated since s2e or s2o opened, are connected on both sides at once. In the saved run of sample 3 the step before the stop was 7.12 ns, cut short to end on the event, and the length of the failed step after it is not recorded, so whether the bridges' 100 ps ramps fell inside one step there is not known. At the last accepted point no node lay outside 0 V to vdd, and the solver had been taking its 10 ns cap since the edge one tick earlier.
+
 ## Still open
 
-The device or node whose evaluation first becomes NaN has not been found. Catching it needs the iterates of the failing Newton solve, which ngspice does not print. The rows that need the slow corner stay pending.
+The device or node whose evaluation first becomes NaN has not been found. Catching it needs the iterates of the failing Newton solve, which ngspice does not print. Which samples stop depends on the path: with the start-up mended, slow samples 1 and 2 calibrate and samples 3, 4 and 5 stop at the edges above, while samples 4 and 5 ran through on commit 6dd2031. The next things to try are at these two edges: driving each level_up from two kit inverters as the level_shift testbench does, so that neither shifter input is an ideal source that steps within one solve, and giving the delayed copies' plates a defined level between their s and t phases. The rows that need the slow corner stay pending.
+
+## Runs
+
+| Run | Samples | Outcome |
+|---|---|---|
+| `signoff sim signoff/autoscip.toml calibrate --corner slow --samples 5 -j 3`, deck cut to 5 us, commit 6dd2031 | 1 to 5 | samples 1 and 2 stopped at 1.607 and 1.600 us |
+| `signoff sim signoff/autoscip.toml calibrate --corner slow --samples 5 -j 2`, node reset closed before enable | 1 to 5 | sample 1 offset_after_mv 0.708, sample 2 0.232, done_clocks 72.04 for both; samples 3, 4, 5 stopped (table above) |
+| `signoff sim signoff/autoscip.toml calibrate --corner tt --samples 5 -j 1`, node reset closed before enable | 2 | offset_after_mv 0.471, done_clocks 72.04 (post script run on the record); the run was stopped with sample 1 at 62 us, and samples 3 to 5 were not run |
+| the same tt deck rerun in ngspice, seed 3 | 3 | stopped by hand at 93 us without a stop of its own, short of the 178 us where it stopped on commit 6dd2031 |
 
 ## Also seen: trim DAC bias start-up
 
