@@ -51,9 +51,5 @@ aout [phi1 phi1e phi2 phi2e rs s0 s1 s2 s2e s2o t0 t1 t2 t0e t0o t1e t1o az latc
 + [c_phi1 c_phi1e c_phi2 c_phi2e c_rs c_s0 c_s1 c_s2 c_s2e c_s2o c_t0 c_t1 c_t2 c_t0e c_t0o c_t1e c_t1o
 + c_az c_latch c_rst_int c_insel c_trim5 c_trim4 c_trim3 c_trim2 c_trim1 c_trim0 c_half c_cmp_pd
 + done_out sync_out] bridge_out
-* The outputs rise and fall in 3 ns, slower than a standard cell into the shifters' inputs, to
-* keep the solver converging. With 100 ps edges an edge that fell on an accepted time point was
-* crossed in one step, and at slow Newton then diverged, at enable in most mismatch samples
-* (doc/notes/slow-corner-nan.md). Every output keeps one fixed lag.
-.model bridge_out dac_bridge out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=3n t_fall=3n
+.model bridge_out dac_bridge out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=100p t_fall=100p
 

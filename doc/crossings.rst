@@ -8,7 +8,9 @@ testbench was run once at the crossings below, outside CI, with the rows of
 ``signoff sim`` itself (``spec/table.md`` of the run). The blocks are schematics with junction
 areas and estimated wire loads, run with the solver settings of the configuration.
 
-We ran ``make crossings`` on commit 6dd2031 with ``ota_int_hold`` added to the bench list. It runs
+We ran ``make crossings`` on commit 6dd2031 with ``ota_int_hold`` added to the bench list, and
+reran the integrator and accumulator benches on commit 77511a9, which carries the reshaped ota_int2
+and the node-size plate switches of the delayed copies (the tables say which). The target runs
 two commands:
 
 .. code-block:: sh
@@ -48,37 +50,38 @@ Every figure below is from the run above unless the text names another. Misses a
 an asterisk. The limits are those of the rows, and a row that the configuration holds at one
 corner only is printed here at each crossing and marked as such.
 
-Integrator OTAs (``ota_int`` testbench). The second integrator's figures are those of the present
-ota_int2, which is being reshaped and will be rerun.
+Integrator OTAs (``ota_int`` testbench), rerun with the reshaped ota_int2 and the redrawn loop
+(``signoff sim benches/crossings.toml ota_int ota_int_hold stability --corner
+ss_hot,ff_low_hot,ff_cold,tt_wcs,tt_bcs -j 2``).
 
 ===========================  ==============  ======  ==========  =======  ======  ======
 Row                          Limit           ss_hot  ff_low_hot  ff_cold  tt_wcs  tt_bcs
 ===========================  ==============  ======  ==========  =======  ======  ======
 integrator1_gain (dB)        at least 70     89.14   87.75       89.69    89.73   89.73
-integrator2_gain (dB)        at least 70     89.14   87.75       89.68    89.73   89.73
-integrator1_settling_up      at most 940 ns  357.8   339.1       282.1    334.7   305.9
-integrator1_settling_down    at most 940 ns  398.0   306.9       204.4    348.8   225.6
-integrator2_settling_up      at most 868 ns  778.4   585.4       478.6    702.3   526.0
-integrator2_settling_down    at most 868 ns  774.2   579.5       476.8    699.1   521.8
+integrator2_gain (dB)        at least 70     80.88   80.43       81.14    81.32   81.32
+integrator1_settling_up      at most 940 ns  359.2   339.4       282.4    334.7   305.9
+integrator1_settling_down    at most 940 ns  398.2   306.6       203.2    348.6   224.8
+integrator2_settling_up      at most 868 ns  308.8   261.9       172.8    276.0   187.6
+integrator2_settling_down    at most 868 ns  300.9   287.7       171.9    272.8   182.0
 integrator_power (tt only)   at most 250 uW  221.9   221.9       265.9    243.9   243.9
 ===========================  ==============  ======  ==========  =======  ======  ======
 
-Second integrator in hold (``ota_int_hold`` testbench), present ota_int2.
+Second integrator in hold (``ota_int_hold`` testbench), from the same rerun.
 
 ==========================  =============  =======  ==========  =======  =======  =======
 Row                         Limit          ss_hot   ff_low_hot  ff_cold  tt_wcs   tt_bcs
 ==========================  =============  =======  ==========  =======  =======  =======
-integrator2_hold_high (mV)  at most 0.5    3.617*   4.441*      1.663*   3.048*   2.989*
-integrator2_hold_low (mV)   at most 0.5    3.259*   3.830*      1.159*   2.557*   2.340*
+integrator2_hold_high (mV)  at most 0.5    0.875*   0.138       0.085    0.121    0.209
+integrator2_hold_low (mV)   at most 0.5    0.763*   0.029       0.051    0.058    0.172
 ==========================  =============  =======  ==========  =======  =======  =======
 
-Stability (``stability`` testbench). The integrator 2 figures are of the present ota_int2.
+Stability (``stability`` testbench), from the same rerun.
 
 ==============================  ===========  ======  ==========  =======  ======  ======
 Row                             Limit        ss_hot  ff_low_hot  ff_cold  tt_wcs  tt_bcs
 ==============================  ===========  ======  ==========  =======  ======  ======
-stability_integrator1 (deg)     at least 60  77.73   70.90       75.42    82.07   73.34
-stability_integrator2 (deg)     at least 60  79.90   73.02       78.12    83.43   76.30
+stability_integrator1 (deg)     at least 60  77.02   70.03       74.22    81.24   72.31
+stability_integrator2 (deg)     at least 60  82.94   72.19       75.87    84.34   76.15
 stability_buffer (deg)          at least 60  75.14   64.51       72.73    80.41   68.33
 ==============================  ===========  ======  ==========  =======  ======  ======
 
@@ -99,14 +102,14 @@ buffer_overlap_high (V, slow)    at least 1.9     2.396   2.499       2.902    2
 ===============================  ===============  ======  ==========  =======  ======  ======
 
 Trim DAC, accumulator and noise (``trim``, ``accumulator`` and ``noise`` testbenches). The
-accumulator figures are from the run above, with one reset switch on the node. noise_stretch is a
-stretch row, a .noise estimate, and gates nothing.
+accumulator figures are from a rerun with the node-size plate switches on the delayed copies.
+noise_stretch is a stretch row, a .noise estimate, and gates nothing.
 
 ==============================  ==============  ======  ==========  =======  ======  ======
 Row                             Limit           ss_hot  ff_low_hot  ff_cold  tt_wcs  tt_bcs
 ==============================  ==============  ======  ==========  =======  ======  ======
 trim_span (mV)                  at least 40     52.82   43.42       42.23    51.88   42.48
-accumulator_linearity (mV)      at most 0.5     0.489   0.321       0.814*   0.554*  0.679*
+accumulator_linearity (mV)      at most 0.5     0.353   0.221       0.467    0.379   0.421
 noise_stretch (uVrms)           at most 100     167.3   160.5       118.6    139.0   140.3
 ==============================  ==============  ======  ==========  =======  ======  ======
 
@@ -141,16 +144,18 @@ Misses
 ------
 
 - buffer_reset missed at ss_hot with 15.05 mV. It is mended (below).
-- integrator2_hold_high and integrator2_hold_low miss at every crossing, by 1.2 to 4.4 mV against
-  0.5 mV, worst at ff_low_hot. These are the open rows of ``signoff/pending``, with the cause
-  found in doc/notes/integrator2-hold-settling.md and ota_int2-hold-bandwidth.md. They are open
-  here and are figures of the present ota_int2.
-- accumulator_linearity misses at ff_cold (0.814 mV), tt_bcs (0.679 mV) and tt_wcs (0.554 mV),
-  and is met at ss_hot and ff_low_hot. The residue is the bow already on the pending list (0.62 mV
-  at tt). At every crossing phases 0 and 1 hold it (0.81 and 0.78 mV at ff_cold) and phase 2
-  stays at 0.09 to 0.28 mV. The worst residue lies at the top of the sweep, which reaches about
-  0.59 V above vcm at the two corners with 3.0 V and 0.62 to 0.63 V at the others. The cause is
-  not found yet, and the row stays open.
+- integrator2_hold_high and integrator2_hold_low missed at every crossing with the first
+  ota_int2, by 1.2 to 4.4 mV against 0.5 mV. The reshaped ota_int2
+  (ota_int2-hold-bandwidth.md) meets both at four crossings and misses them at ss_hot, with 0.875
+  and 0.763 mV. There the hold loop is slowest, with the slow devices at 125 C and the wcs
+  capacitors, and the two ticks after y2's kick leave about twice the error that the row allows.
+  The OTAs already take 244 of the 250 uW at tt, so more current is not the fix, and the case is
+  listed as open in ``signoff/pending``.
+- accumulator_linearity missed at ff_cold (0.814 mV), tt_bcs (0.679 mV) and tt_wcs (0.554 mV)
+  with the copies' plate switches at branch size. With node-size switches and the bus trims
+  (doc/notes/accumulator-copy-junctions.md) it is met at every crossing, as the table gives
+  (``signoff sim benches/crossings.toml accumulator --corner ss_hot,ff_low_hot,ff_cold,tt_wcs,tt_bcs
+  -j 2``).
 
 Rows that the configuration holds at one corner read as follows at the crossings:
 
@@ -198,10 +203,8 @@ Not run
 
 - The whole-interpolator benches (tone, stopband, calibrate) were not run at the crossings. The
   specification asks for each block's shortest bench there, and a tone run takes over half an
-  hour at one corner. The tone bench has also not been rerun with the second reset switch.
-- The loop step bench of ``signoff/loop.toml`` was not run, because the drawn loop and its
-  deck are being changed, and the loop's own row is held open for its undrawn neighbours.
+  hour at one corner. 
+- The loop step bench of ``signoff/loop.toml`` was not run at the crossings. Its row is held
+  open for the bench's undrawn neighbours.
 - The offset search (``search``) has no transistors, so no corner bears on it.
 - No mismatch samples were drawn. The crossings are nominal runs, one per corner.
-- The ota_int, ota_int_hold and stability figures of the second integrator will be rerun when the
-  reshaped ota_int2 lands, and so will the accumulator, whose bench holds v2 with that OTA.

@@ -262,3 +262,39 @@ and ran short testbenches at tt and slow. Each finding, its fix and the run that
        the first and the last period within 0.03 mV.
      - ``make tolerance`` (tone with tenfold tighter tolerances), recorded in the notes.
 
+   * - 30
+     - The second integrator's hold row misses at the ss_hot crossing.
+     - With the reshaped ota_int2, 0.875 and 0.763 mV two ticks after y2's kick, against 0.5 mV;
+       met at the four other crossings and at tt, slow and fast.
+     - moderate
+     - Open. The two OTAs already take 244 of the 250 uW at tt.
+     - ``make crossings`` (``ota_int_hold`` bench), doc/crossings.rst.
+   * - 31
+     - The node reset misses at ss_hot.
+     - ``reset_error_mv`` 15.05 mV against 8 mV.
+     - moderate
+     - Two node-size switches in parallel reset the node (7.79 mV at ss_hot).
+     - ``ota_buf`` bench at the crossings, doc/notes/ota_buf-reset-hot.md.
+   * - 32
+     - The delayed copies' plate switches bend the transfer of output phases 0 and 1.
+     - A bow of 0.61 mV in the accumulator bench at tt, against 0.15 mV in phase 2, whose bus
+       carries no copies.
+     - serious
+     - The copies' plate switches are node-size, and a linear 10.6 fF cap on buses 0 and 1 stands
+       in for the junction capacitance that they no longer add, so the phases keep one gain. 0.40,
+       0.37 and 0.36 mV at tt, slow and fast.
+     - ``accumulator`` bench ``linearity_error_mv`` and ``thd_share_dbc``; doc/thd-budget.rst.
+   * - 33
+     - The accumulator node floats before enable.
+     - At slow the buffer's input pair pulled the open node from 0.63 to 1.46 V during the bias
+       start-up, and Newton diverged at 1.6 us in two calibrate samples of five.
+     - moderate
+     - The controller keeps the node reset closed until the first clock after enable.
+     - calibrate bench at slow; ``make search``; doc/notes/slow-corner-nan.md.
+   * - 34
+     - The solver still stops at controller edges at slow.
+     - NaN Newton solutions at ticks 16 and 28 of some mismatch samples, and at enable in the
+       tone bench after calibration.
+     - serious
+     - Open. Output edges from 100 ps to 5 ns move the stops but do not remove them.
+     - calibrate and tone_cal benches at slow; doc/notes/slow-corner-nan.md.

@@ -59,17 +59,17 @@ message.
 
 The slow corner's NaN stops (``doc/notes/slow-corner-nan.md``) reach this deck too, because up to
 209 us it holds the same circuit and input as the calibrate bench. In the cut runs below, four
-of the five seeds stopped with "timestep too small" during the calibration. If those stops
-repeat in the full deck, only seed 4 will give figures.
+of the five seeds stopped with "timestep too small" during the calibration, and in the full run
+below all five stopped.
 
-We expect about 50 CPU minutes a sample, from the cut run's 3.7 s of CPU per simulated us at slow
-(seed 4, with all eight cores busy), so about 4.2 CPU hours if all five samples finish and an
-hour of wall time on five cores. Samples that stop early take less.
+A sample that runs to its end takes about 50 CPU minutes, from the cut run's 3.7 s of CPU per
+simulated us at slow (seed 4, with all eight cores busy), so the target takes about an hour of
+wall time on five cores.
 
 Check on a cut deck
 -------------------
 
-The full target has not been run. The deck, stimulus and post script were checked on a scratch
+The deck, stimulus and post script were first checked on a scratch
 copy cut to 113 Fs periods (296.5 us): the same 80 periods of hold and calibration, then a
 19.2 kHz staircase (20 periods a cycle) with 10 periods of settling and a record of 20 periods.
 The post script ran with its record shortened to those 20 periods (60 output samples, images in
@@ -114,52 +114,40 @@ the full bench. The full run will show whether that holds.
 Results
 -------
 
-Not run yet. The table will hold the figures of ``make thd-mismatch`` (tone_cal bench, slow,
-``benches/thd_mismatch.toml``, seeds 1 to 5) on the final design.
+We ran ``make thd-mismatch`` once, on commit 3ccdc02, whose controller outputs had 3 ns edges in
+place of 100 ps (tried for the slow corner's stops and not kept, doc/notes/slow-corner-nan.md).
+Every sample stopped with "timestep too small" and the NaN solution of that note, so no sample
+gave a THD figure. The stop times, and where they fall in the Fs period after the first sync,
+are from each sample's ``run.log``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 14 14 14 10 12 26
+   :widths: 10 20 30 40
 
    * - Sample
-     - thd_dbc
-     - gain_error_db
-     - track_error_db
-     - trim_code
-     - offset_mv
-     - Outcome
+     - Stop
+     - Fs period, tick after sync
+     - State
    * - 1
-     -
-     -
-     -
-     -
-     -
-     -
+     - 110.68 us
+     - period 40, tick 33.4
+     - waiting before the search
    * - 2
-     -
-     -
-     -
-     -
-     -
-     -
+     - 253.91 us
+     - period 95, tick 33.4
+     - tone playing, 15 periods after the DAC started
    * - 3
-     -
-     -
-     -
-     -
-     -
-     -
+     - 175.57 us
+     - period 65, tick 30.4
+     - waiting before the search
    * - 4
-     -
-     -
-     -
-     -
-     -
-     -
+     - 70.97 us
+     - period 25, tick 24.4
+     - waiting before the search
    * - 5
-     -
-     -
-     -
-     -
-     -
-     -
+     - 16.28 us
+     - period 4, tick 24.4
+     - waiting before the search
+
+The target on the present commit, with 100 ps edges, has not been run. THD after calibration
+with mismatch therefore has no figure at slow, and the row stands in ``signoff/pending``.

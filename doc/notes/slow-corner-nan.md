@@ -66,6 +66,20 @@ Every edge stop of the calibrate runs at slow lies on an accepted time point tha
 
 The 4.127 us stop of the tone deck (phi2 off, T1 on) and the two long tone stops (tick 16) in the tables above are the same two edges. At both, phi2 toggles in the loop while a T switch joins a bus to the node and the delayed copies (x3, y3 or x4, y4), whose two plates have floated since s2e or s2o opened, are connected on both sides at once. In the saved run of sample 3 the step before the stop was 7.12 ns, cut short to end on the event, and the length of the failed step after it is not recorded, so whether the bridges' 100 ps ramps fell inside one step there is not known. At the last accepted point no node lay outside 0 V to vdd, and the solver had been taking its 10 ns cap since the edge one tick earlier.
 
+## Slower output edges, tried and not kept
+
+With the node reset closed before enable, the tone testbench after calibration (tone_cal, slow, five mismatch samples) still stopped at enable in three samples of five, at 2.1016 us. The deck of sample 1, cut to 8 us and rerun in ngspice, stopped there with the bridges' 100 ps and 1 ns edges and ran through with 3 ns edges, and samples 3 and 4 ran through with 3 ns as well. 3 ns edges were therefore tried for every controller output:
+
+| Deck (slow) | 100 ps | 1 ns | 2 ns | 3 ns | 5 ns |
+|---|---|---|---|---|---|
+| tone_cal sample 1, cut to 8 us | stop 2.102 us | stop 2.102 us | | runs | |
+| tone_cal sample 1, to 200 us | | | | stop 110.68 us | |
+| tone_cal samples 3 and 4, cut to 8 us | stop 2.102 us | | | run | |
+| tone_cal, make thd-mismatch, samples 4 and 5 | | | | stop 70.97 and 16.28 us | |
+| tone, cut to 6 us | runs | stop 1.602 us | runs | stop 3.261 us | runs |
+
+The stops move with the edge time in both directions, so no edge time removes them, and 3 ns cost 1.41 times the CPU of 100 ps on the cut tone deck at tt (114.5 s and 7332 time points against 81.1 s and 6192, both decks side by side). The edges stay at 100 ps. Every one of these runs stopped with the same NaN solution, and the tone deck at slow stopping at 1.6 us with 1 ns edges shows that the start-up can still fail.
+
 ## Still open
 
 The device or node whose evaluation first becomes NaN has not been found. Catching it needs the iterates of the failing Newton solve, which ngspice does not print. Which samples stop depends on the path: with the start-up mended, slow samples 1 and 2 calibrate and samples 3, 4 and 5 stop at the edges above, while samples 4 and 5 ran through on commit 6dd2031. The next things to try are at these two edges: driving each level_up from two kit inverters as the level_shift testbench does, so that neither shifter input is an ideal source that steps within one solve, and giving the delayed copies' plates a defined level between their s and t phases. The rows that need the slow corner stay pending.
