@@ -3,8 +3,8 @@ THD budget by block
 
 The specification allows -60 dBc of THD for the 1.92 kHz tone at 1 Vpp. We design to -66 dBc, so
 that the blocks' shares, summed as squares, leave 6 dB for what the short benches do not see.
-Each share below comes from the block's own testbench, at the corner named, on the design of the
-commit that carries this note. The whole tone run is given beside the sum.
+Each share below comes from the block's own testbench, at the corner named, on the design of
+commit 7159a44. The whole tone run is given beside the sum.
 
 Shares
 ------
@@ -39,15 +39,26 @@ testbench gives one.
 Whole tone run
 --------------
 
-The tone testbench at tt, with the extracted loop, gave -61.5 dBc (HD2 -61.7, HD3 -83.2 dBc),
-7 dB above the sum of the shares. It was run on this design with the bus trims of the delayed
-copies not yet in place (a scratch copy, ``signoff sim signoff/autoscip.toml tone --corner tt``).
-HD2 sits in output phases 0 and 1 (-60.2 and -60.3 dBc each, phase 2 -65.5 dBc), which take the
-delayed copies of x3, x4, y3 and y4. The accumulator testbench, with v1 at vcm and v2 moving by
-20 mV every two periods, shows only -69 dBc there, so the rest comes with the loop running: the
-copies sample v1 and a v2 that moves every period. It is not found yet.
+The tone testbench with the extracted loop gave the figures below (``signoff sim
+signoff/autoscip.toml tone --corner tt,slow,fast`` on commit 7159a44). The harmonics of each output
+phase were read from the same records.
 
-The tone figures of the CI run at each corner are in the README.
+==============================  =======  =======  =======
+Figure                          tt       slow     fast
+==============================  =======  =======  =======
+thd_dbc                         -61.6    -61.5    -63.0
+HD2                             -61.9    -61.7    -63.4
+largest other harmonic          -76.1    -78.3    -75.9
+HD2 of phases 0 and 1           -60.4    -60.2    -61.8
+HD2 of phase 2                  -65.8    -65.9    -67.2
+Sum of the block shares         -68.7    -68.4    -67.7
+==============================  =======  =======  =======
+
+Every corner meets the row, but the whole run lies 4.7 to 7 dB above the sum of the shares. HD2
+dominates, and it sits in output phases 0 and 1, which take the delayed copies of x3, x4, y3 and
+y4. The accumulator testbench, with v1 at vcm and v2 moving by 20 mV every two periods, shows
+only -69 dBc there, so the rest comes with the loop running, where the copies sample v1 and a v2
+that moves in every period. It is not found yet, and the design target of -66 dBc is missed.
 
 Earlier states
 --------------
@@ -57,8 +68,10 @@ Design state (tone testbench, tt, extracted loop)         Accumulator share  THD
 ========================================================  =================  =========
 First ota_int2, copies on branch switches (tgate)         not measured       -59.5 dBc
 Reshaped ota_int2, copies on branch switches (tgate)      -65.6 dBc          -59.8 dBc
-Reshaped ota_int2, copies on node switches (tgate_node)   -69.1 dBc          -61.5 dBc
+Reshaped ota_int2, copies on node switches (tgate_node)   -69.1 dBc          -61.6 dBc
 ========================================================  =================  =========
 
 The first row is from the CI run of commit 24a544f, the others from ``signoff sim`` runs of the
-tone and accumulator testbenches at tt.
+tone and accumulator testbenches at tt. The second row's tone run had the reshaped ota_int2 but
+neither the node reset held before enable nor the second node reset switch, and the third is
+the table above.
