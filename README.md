@@ -21,21 +21,21 @@ The circuit is the optimum-implementation switched-capacitor IIR interpolator of
 
 ## Results
 
-Every figure below is from `signoff run` in `make test` on a clean clone of commit 24a544f, with reltol 1e-3, abstol 1e-11, xtrtol 7 and rshunt 1e12. The two-integrator loop is the drawn one, extracted for capacitance (`make layout`), in every bench that holds it; the other blocks are schematics (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them). The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V). The whole-interpolator benches run with the controller co-simulated in Icarus.
+Every figure below is from `signoff run` in `make test` on a clean clone of commit 7159a44, with reltol 1e-3, abstol 1e-11, xtrtol 7 and rshunt 1e12. The two-integrator loop is the drawn one, extracted for capacitance (`make layout`), in every bench that holds it; the other blocks are schematics (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them). The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V). The whole-interpolator benches run with the controller co-simulated in Icarus.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_tt, function (track error) | at most -30 dB | -40.7 dB | -40.0 dB | -42.0 dB | tone, extracted loop |
-| gain_1k92 | within 0.2 dB | +0.071 dB | +0.079 dB | +0.058 dB | tone, extracted loop |
-| thd | at most -60 dBc | -59.5 dBc | -61.0 dBc | -60.5 dBc | tone, extracted loop |
-| attenuation_76k8 | at least 25 dB | 29.7 dB | 29.7 dB | 29.7 dB | stopband, extracted loop |
-| offset_calibrated | within 2 mV | +0.16 to +1.09 mV (4 of 5 samples; sample 3 stopped at 178 us) | -0.14 and +1.21 mV (2 of 5; three stopped) | +0.31 to +1.21 mV (5 of 5) | calibrate, 5 mismatch samples |
-| offset_uncalibrated (printed) | none | UN+0.16 to +1.09 mV (4 of 5 samples; sample 3 stopped at 178 us) | UN-0.14 and +1.21 mV (2 of 5; three stopped) | UN+0.31 to +1.21 mV (5 of 5) | calibrate |
+| function_tt, function (track error) | at most -30 dB | -47.9 dB | -46.3 dB | -48.2 dB | tone, extracted loop |
+| gain_1k92 | within 0.2 dB | +0.013 dB | +0.028 dB | +0.009 dB | tone, extracted loop |
+| thd | at most -60 dBc | -61.6 dBc | -61.5 dBc | -63.0 dBc | tone, extracted loop |
+| attenuation_76k8 | at least 25 dB | 29.9 dB | 29.9 dB | 29.9 dB | stopband, extracted loop |
+| offset_calibrated | within 2 mV | -1.13 to +0.53 mV (5 of 5 samples) | -0.56 and -0.15 mV (2 of 5; samples 1, 3 and 5 stopped at enable, 2.1 us) | -0.87 to +0.53 mV (5 of 5) | calibrate, 5 mismatch samples |
+| offset_uncalibrated (printed) | none | -17.7 to +14.6 mV | -3.7 and +3.2 mV | -17.4 to +14.6 mV | calibrate |
 | calibration_time | at most 128 Fs clocks | 72.04 | 72.04 | 72.04 | calibrate, runs that finish |
 | power | at most 650 uW | no figure (analog part 484 uW) | | | tone |
-| loop_step_response | at most -46 dB | -55.8 dB | -56.6 dB | -54.9 dB | loop_step, extracted loop alone |
-| stability_integrator1 | at least 60 deg | 77.9 | 84.0 | 70.9 | stability |
-| stability_integrator2 | at least 60 deg | 79.9 | 87.6 | 72.1 | stability, real Y branches in hold |
+| loop_step_response | at most -46 dB | -55.6 dB | not run on the redrawn loop | not run on the redrawn loop | loop_step, extracted loop alone (tt from `signoff sim signoff/loop.toml loop_step`, commit d2fe8c4) |
+| stability_integrator1 | at least 60 deg | 76.9 | 83.2 | 70.0 | stability |
+| stability_integrator2 | at least 60 deg | 81.8 | 94.8 | 71.0 | stability, real Y branches in hold |
 | stability_buffer | at least 60 deg | 74.7 | 78.9 | 66.9 | stability |
 | buffer_overlap_low | at most 1.1 V, slow | | 0.730 V | | overlap |
 | buffer_overlap_high | at least 1.9 V, slow | | 2.194 V | | overlap |
@@ -43,14 +43,15 @@ Every figure below is from `signoff run` in `make test` on a clean clone of comm
 | noise_stretch (.noise estimate) | at most 100 uVrms | 139 | 124 | 160 | noise |
 | images, model_agreement | | no model yet | | | model |
 
-The tone runs also give images 53.6, 52.2 and 55.2 dB below the tone at tt, slow and fast, and a sync period that spreads by at most 0.0007 tick. The project's own rows on the blocks (table.md of the run) are met but for those in `signoff/pending`. The autoscip configuration ended SIGNOFF OPEN. The loop configuration ended SIGNOFF FAIL in that run, only because its row was not yet listed: the loop meets it, but the bench's neighbours (bias, level shifters, the polyphase load) have no layout, so signoff holds the row open, and it now stands in `signoff/pending`.
+The tone runs also give images 53.5, 52.4 and 54.8 dB below the tone at tt, slow and fast, and a sync period that spreads by at most 0.0007 tick. Of the project's own rows on the blocks (table.md of the run), the second integrator now meets its hold rows (0.05 and 0.07 mV at tt, at most 0.23 mV at fast) and the accumulator its linearity row (0.40, 0.37 and 0.36 mV), and every row is met but buffer_supply. The autoscip configuration ended SIGNOFF OPEN. The loop configuration ended SIGNOFF FAIL in that run, because its cell list lacked the node-size switch that the step bench's polyphase load now holds. Commit d2fe8c4 adds it. DRC, LVS, extraction and the planted fault passed.
 
 What is not met, and why (each has its note in `doc/notes/` and its row in `signoff/pending`):
 
-- THD at tt is -59.5 dBc. The known contributors are a bow of 0.6 mV in the accumulator's phases 0 and 1 (accumulator bench) and the second integrator's hold error of 2 to 5 mV two ticks after y2's kick (ota_int_hold bench). A faster ota_int2 that meets the hold rows on the schematic waits for the loop's layout to be redrawn (ota_int2-hold-bandwidth.md).
-- Calibrate samples stop with "timestep too small" where Newton's solution turns NaN at an edge of the controller's outputs, at tick 16 or 28 after sync (slow-corner-nan.md). The start-up stops of slow samples 1 and 2 are mended, because the node reset now stays closed until enable. Every run that finishes calibrates to within the row.
+- Calibrate samples 1, 3 and 5 at slow stop with "timestep too small" at enable (2.1 us), where Newton's solution turns NaN at an edge of the controller's outputs (slow-corner-nan.md). The start-up stops before enable are mended, because the node reset now stays closed until enable. Output edges from 100 ps to 5 ns only move the stops. Every run that finishes calibrates to within the row, all five at tt and at fast.
 - The power row needs the routed controller's power at 1.2 V and 13.824 MHz. In the tone bench the controller runs in co-simulation and draws nothing, so the bench prints `analog_power_uw` and gives `power_uw` only when the controller flow has written `build/controller/power_uw.txt`. That flow does not exist yet.
 - The buffer draws 52.8 uA at tt against its 45.5 uA share of the power budget, because its fold's top sources now carry more than both input tails (ota_buf-class-ab.md).
+- THD meets the row at every corner, but the whole tone run lies 4.7 to 7 dB above the sum of the blocks' shares, and the design target of -66 dBc is missed. Its HD2 comes from output phases 0 and 1 with the loop running, and its cause is not found (doc/thd-budget.rst).
+- At the ss_hot crossing the second integrator misses its hold rows, with 0.875 and 0.763 mV (doc/crossings.rst).
 
 ## Ports
 
@@ -113,4 +114,4 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 ## Speed
 
-The whole of `make test` took 49 minutes (2935 s) of wall time on a clean clone of 24a544f on 8 cores. Every whole-interpolator run now ends except the calibrate samples listed above. The tone runs (609 us) took about 36 to 40 minutes each, the stopband runs (218.5 us, fitted) about 13 minutes, and the calibrate samples (205.5 us) 12 to 17 minutes. `make speed` (tone deck cut to 24 us, tt) gives 2.8 s of CPU per simulated us and 679 time points per Fs period on that commit. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md` and `doc/notes/whole-cell-rounding.md`.
+The whole of `make test` took 44 minutes of wall time on a clean clone of 7159a44 on 8 cores, 2562 s of it in the autoscip configuration's rows. The tone runs (609 us) took about 39 minutes each, the stopband runs (218.5 us, fitted) about 13 minutes, and the calibrate samples (205.5 us) about 12 minutes. `make speed` (tone deck cut to 24 us, tt) gave 3.24 s of CPU per simulated us and 674 time points per Fs period on the redrawn loop, with three other workers' runs on the machine. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md` and `doc/notes/whole-cell-rounding.md`.
