@@ -107,10 +107,14 @@ def tone_cal(folder):
     if moved[0] == 0 or edges[moved[0] - 1] + DAC_WINDOW[0] * tick <= finished[0]:
         raise measure.RecordError("the DAC left vcm before done")
 
-    code = sum(int(bit[-1] > SYNC_THRESHOLD) << (5 - index) for index, bit in enumerate(bits))
     figures["done_clocks"] = (finished[0] - enabled[0]) / (36 * tick)
-    figures["trim_code"] = code
+    figures["trim_code"] = final_code(bits, SYNC_THRESHOLD)
     return figures
+
+
+def final_code(bits, threshold):
+    """Trim code at the end of the record, from its six bits, MSB first."""
+    return sum(int(bit[-1] > threshold) << (5 - index) for index, bit in enumerate(bits))
 
 
 def calibrate(folder):
@@ -131,7 +135,7 @@ def calibrate(folder):
     finished = measure.rising_edges(time, done, threshold)
     if len(enabled) != 1 or len(finished) != 1:
         raise measure.RecordError("expected one rising edge of en and one of done")
-    code = sum(int(bit[-1] > threshold) << (5 - index) for index, bit in enumerate(bits))
+    code = final_code(bits, threshold)
     return {
         "offset_before_mv": 1e3 * before,
         "offset_after_mv": 1e3 * after,
