@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/autoscip_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: tone speed crossings tolerance thd-mismatch layout build netlist cosim search capacitors stimulus check-generated test clean
+.PHONY: tone speed crossings tolerance thd-mismatch model-records plots logic flow controller-power layout build netlist cosim search capacitors stimulus nominal check-generated test clean
 
-tone: build
+tone: build controller-power
 	$(SIGNOFF) sim signoff/autoscip.toml tone --corner tt
 
 build: netlist cosim layout
@@ -97,6 +97,70 @@ build/search/search.vvp: benches/search.sv rtl/autoscip_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
+# CONTROLLER BENCHES
+# Each bench comes first on its command line, so that its 1 ps unit reaches the controller and
+# the model, which have no timescale of their own.
+LOGIC := build/logic
+
+logic: $(LOGIC)/autoscip_tb.vvp $(LOGIC)/reset_tb.vvp
+	vvp -n $(LOGIC)/autoscip_tb.vvp +model_params=tests/cases/model_nominal.txt +activity=$(LOGIC)/activity.vcd >$(LOGIC)/autoscip_tb.log 2>&1 || { cat $(LOGIC)/autoscip_tb.log; echo "autoscip_tb did not run to its end"; exit 1; }
+	@grep -v '^VCD info' $(LOGIC)/autoscip_tb.log
+	@grep -q '^failures = [0-9][0-9]*$$' $(LOGIC)/autoscip_tb.log || { echo "autoscip_tb printed no failures figure"; exit 1; }
+	vvp -n $(LOGIC)/reset_tb.vvp >$(LOGIC)/reset_tb.log 2>&1 || { cat $(LOGIC)/reset_tb.log; echo "reset_tb did not run to its end"; exit 1; }
+	@cat $(LOGIC)/reset_tb.log
+	@grep -q '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC)/reset_tb.log || { echo "reset_tb printed no unknown_outputs figure"; exit 1; }
+
+$(LOGIC)/autoscip_tb.vvp: benches/logic/autoscip_tb.sv rtl/autoscip_ctrl.sv rtl/autoscip_model.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+$(LOGIC)/reset_tb.vvp: benches/logic/reset_tb.sv rtl/autoscip_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+# CONTROLLER FLOW
+# Every flow run starts from nothing, so the final files depend on all that the run reads.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/autoscip_ctrl/base
+FLOW_FINAL := $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.spef $(FLOW_RESULTS)/6_final.sdc
+
+flow: $(FLOW_FINAL)
+
+$(FLOW_FINAL) &: rtl/autoscip_ctrl.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	@mkdir -p build/flow
+	flow/run.sh >build/flow/run.log 2>&1 || { tail -30 build/flow/run.log; echo "the controller flow failed (build/flow/run.log)"; exit 1; }
+
+# The power report takes its activity from the controller bench in normal operation.
+controller-power: build/controller/power_uw.txt
+
+$(LOGIC)/activity.vcd: $(LOGIC)/autoscip_tb.vvp tests/cases/model_nominal.txt
+	$(MAKE) -s logic
+
+build/controller/power_uw.txt: $(FLOW_FINAL) $(LOGIC)/activity.vcd flow/power.tcl
+	@mkdir -p build/controller
+	rm -f $@
+	openroad -exit -no_init -no_splash flow/power.tcl >build/controller/power.log 2>&1 || { tail -20 build/controller/power.log; exit 1; }
+	@test -s $@ || { tail -20 build/controller/power.log; echo "no $@"; exit 1; }
+
+# MODEL RECORDS
+# The blocks at each corner, nominal and over ten mismatch samples, then the model's records
+# that are too long for transistors (about 25 minutes on eight cores); results in doc/records/
+# and doc/model-records.rst.
+model-records: build
+	$(SIGNOFF) sim benches/model_records.toml blocks --corner tt,slow,fast -j 3 --out build/model-records/nominal
+	$(SIGNOFF) sim benches/model_records.toml blocks --corner tt,slow,fast --samples 10 -j 8 --out build/model-records/mismatch
+	$(PYTHON) -m autoscip.records build/model-records doc/records
+
+# DATASHEET CURVES
+# From the model's records and a whole `make test` run; PLOT_RUN names that run's folder.
+PLOT_RUN ?= build/signoff/autoscip
+$(VENV)/plots: $(VENV)/ready
+	$(VENV)/bin/pip install -q matplotlib==3.10.8
+	@touch $@
+
+plots: $(VENV)/plots
+	$(PYTHON) doc/plots.py --records doc/records --values $(PLOT_RUN)/spec/values.csv \
+		--tone $(PLOT_RUN)/spec/tone/tt --calibrate $(PLOT_RUN)/spec/calibrate/tt_sample_1 --out doc
+
 # GENERATED SOURCES
 capacitors: $(VENV)/ready
 	$(PYTHON) -m autoscip.design --spice spice/capacitors.spice
@@ -106,8 +170,11 @@ stimulus: $(VENV)/ready
 	$(PYTHON) -m autoscip.stimulus stopband tests/cases/stopband_dac.inc
 	$(PYTHON) -m autoscip.stimulus tone_cal tests/cases/tone_cal_dac.inc
 
+nominal: $(VENV)/ready
+	$(PYTHON) -m autoscip.model nominal --output tests/cases/model_nominal.txt
+
 # CI
-test: build
+test: build logic controller-power
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \

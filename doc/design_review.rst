@@ -298,3 +298,57 @@ and ran short testbenches at tt and slow. Each finding, its fix and the run that
      - serious
      - Open. Output edges from 100 ps to 5 ns move the stops but do not remove them.
      - calibrate and tone_cal benches at slow; doc/notes/slow-corner-nan.md.
+   * - 35
+     - The model's record lost the last output sample.
+     - With ideal OTAs the model gave -64.6 dBc of THD at every amplitude, from one slot-2 sample
+       7 mV off at the end of the record.
+     - moderate
+     - The testbench counts every sync and ends the run from a block of its own
+       (doc/notes/model-record-end.md).
+     - ``tests/test_model.py`` (every slot of a DC record against the loop's DC solution).
+   * - 36
+     - The padding capacitor of one output phase is left unconnected.
+     - Phase 0 loses 4 cells of node capacitance (3.234 to 3.034 pF at tt), and the model gives
+       images 32.8 dB below the tone.
+     - planted
+     - Caught by the images row through the model, whose node capacitances come from the node
+       deck of the block simulations.
+     - ``[[fault]]`` ``tests/faults/pad_open.patch``, fails ``spec:images``.
+   * - 37
+     - An X branch one unit short is no usable fault.
+     - Depending on the unit and the branch it leaves the images between 39.6 and 68.8 dB, on
+       either side of the 40 dB row.
+     - none
+     - No fault is planted there, and no unit was chosen so that one would be caught.
+     - Recorded here only.
+   * - 38
+     - The successive-approximation search starts at the LSB.
+     - The trial bits come in the order 0 to 5 and the final codes miss the ideal ones: 606
+       failures of the controller's bench.
+     - planted
+     - Caught by the controller's self-checking bench around the model.
+     - ``[[fault]]`` ``tests/faults/search_from_lsb.patch``, fails ``spec:logic_bench``.
+   * - 39
+     - The flow's own VCD reading left the controller's registers without activity.
+     - OpenROAD's read_vcd matched only the top-level ports of the gate netlist, so internal
+       activity was guessed from the inputs: 46.4 uW with the bench's activity, 70.2 uW with a
+       toggling comparator.
+     - moderate
+     - ``flow/power.tcl`` sets each flop's activity from its own register in the VCD; both
+       activities then give 53.1 to 53.2 uW.
+     - ``make controller-power``; the tone bench's ``power_uw``.
+   * - 40
+     - The controller draws more than its share of the power budget.
+     - 53.1 uW at 1.2 V and 13.824 MHz against the plan's 20 uW for logic, 73% of it in the
+       flops' clock power and 9.7 uW in the clock tree.
+     - minor
+     - None. With the analog part the total stays inside the 650 uW row.
+     - tone bench ``power_uw``.
+   * - 41
+     - The transistor benches settle for 30 Fs periods before their record.
+     - The model shows that the start transient left after 30 periods puts -80 dBc into the
+       harmonic bins at the tone bench's phase, and -69 dBc at another.
+     - minor
+     - None for the transistor benches, whose THD lies near -61 dBc. The model's records
+       settle for 100 periods.
+     - doc/model-records.rst.

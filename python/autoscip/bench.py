@@ -67,15 +67,20 @@ def tone_result(time, edges, x, y, currents):
         "offset_mv": 1e3 * float(np.mean(y_rec)),
         "sync_spread_ticks": measure.sync_spread_ticks(edges, stimulus.TICK),
     }
-    # The controller runs in co-simulation and draws nothing from vddl here, so the power row
-    # needs the routed controller's own figure and gets none without it.
+    return result
+
+
+def controller_power():
+    """The routed controller's power at 1.2 V and 13.824 MHz, from the flow's report, in uW.
+
+    The controller runs in co-simulation and draws nothing from vddl in the tone deck, so the
+    power row adds this figure to the analog supplies' power.
+    """
     try:
         with open(CONTROLLER_POWER) as handle:
-            result["power_uw"] = power * 1e6 + float(handle.read().split()[0])
+            return float(handle.read().split()[0])
     except (OSError, ValueError, IndexError):
-        print(f"power_uw: no figure, {CONTROLLER_POWER} from the controller flow is missing or unreadable",
-              file=sys.stderr)
-    return result
+        raise measure.RecordError(f"{CONTROLLER_POWER} from the controller flow is missing or unreadable") from None
 
 
 def stopband(folder):
@@ -275,13 +280,18 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
+    return print_figures(args.bench, BENCHES[args.bench], args.folder)
+
+
+def print_figures(name, function, folder):
+    """Runs one bench's measurement and prints its figures; a record with no figure exits 1."""
     try:
-        figures = BENCHES[args.bench](args.folder)
+        figures = function(folder)
     except measure.RecordError as error:
-        print(f"{args.bench}: no figure, {error}", file=sys.stderr)
+        print(f"{name}: no figure, {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
 
 
