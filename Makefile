@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/autoscip_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: tone speed crossings tolerance thd-mismatch model-records plots logic flow controller-power layout build netlist cosim search capacitors stimulus nominal check-generated test clean
+.PHONY: tone speed crossings tolerance thd-mismatch model-records plots logic flow controller-power layout build netlist cosim search capacitors stimulus nominal test clean
 
 tone: build controller-power
 	$(SIGNOFF) sim signoff/autoscip.toml tone --corner tt

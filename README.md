@@ -101,7 +101,7 @@ The benches take every input and output sample from the sync port alone, and the
 
 | Command | Does |
 |---|---|
-| `make` | builds the netlists, the co-simulation, the Python environment and the routed controller with its power report, then runs the tone bench at tt (the blocks and the model, then the transistors, about 35 minutes) and prints its figures |
+| `make` | builds the netlists, the co-simulation, the Python environment and the routed controller with its power report, then runs the tone bench at tt (the blocks and the model, then the transistors, about 41 minutes alone at tt) and prints its figures |
 | `make test` | the whole of CI: the builds above, the controller's bench, the package tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make search` | the controller's offset search in Icarus against a comparator model, 603 runs (12 s); CI runs it as the bench `search` |
 | `make speed` | the tone deck cut to 24 us at tt, printing CPU per simulated us and time points per Fs period (1 minute) |
