@@ -145,7 +145,7 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run`` in ``make test`` on a clean
-clone of commit 7159a44, whose circuits are those of this release: the two-integrator loop drawn
+clone of commit 6118f57, whose circuits are those of this release: the two-integrator loop drawn
 and extracted for capacitance, the other blocks as schematics with junction areas and estimated
 wire loads, and the controller co-simulated as RTL. Minimum and maximum are over the tt, slow
 and fast corners, and typical is tt.
@@ -185,11 +185,11 @@ and fast corners, and typical is tt.
      - dB
      - tone bench, transistors, extracted loop
    * - Images beside 384 and 768 kHz, below the tone
-     - IMAGES_MIN
-     - IMAGES_TYP
-     - IMAGES_MAX
+     - 52.9
+     - 54.1
+     - 55.3
      - dB
-     - model bench, model with capacitor mismatch, 10 samples at each corner (CI_RUN)
+     - model bench, model with capacitor mismatch, 10 samples at each corner (typical: median at tt)
    * - Images without mismatch
      - 52.4
      - 53.5
@@ -228,16 +228,16 @@ and fast corners, and typical is tt.
      - noise bench, a .noise estimate of the blocks
    * - Power from both supplies
      -
-     - POWER_TOTAL
+     - 536.9
      -
      - uW
-     - tone bench at tt (POWER_RUN)
+     - tone bench at tt, analog supplies and routed controller
    * - Power of the analog part
-     -
+     - 427
      - 484
-     -
+     - 542
      - uW
-     - tone bench at tt, transistors
+     - tone bench, transistors, extracted loop
    * - Power of the controller at 1.2 V, 13.824 MHz
      -
      - 53.1
@@ -245,11 +245,11 @@ and fast corners, and typical is tt.
      - uW
      - routed controller, OpenROAD power report with the controller bench's activity
    * - Model gain less transistor gain at 1.92 kHz
-     - AGREE_MIN
-     - AGREE_TYP
-     - AGREE_MAX
+     - -0.037
+     - -0.020
+     - -0.019
      - dB
-     - tone bench, model and transistors at the same corner (CI_RUN)
+     - tone bench, model and extracted-loop transistors at the same corner
    * - Phase margin, integrators and buffer
      - 66.9
      -
@@ -286,22 +286,22 @@ The curves are drawn by ``doc/plots.py`` (``make plots``) from the model's recor
 .. figure:: response.png
 
    Frequency response. Lines are the model at each corner and H'(z); the points are the
-   transistors' gain at 1.92 kHz and 76.8 kHz (PLOT_RUN).
+   transistors' gain at 1.92 kHz and 76.8 kHz (the ``make test`` run above).
 
 .. figure:: spectrum.png
 
    Output spectrum of the 1.92 kHz, 1 Vpp tone at tt, extracted loop, 600 samples at 3Fs over one
-   coherent period (PLOT_RUN).
+   coherent period (the ``make test`` run above).
 
 .. figure:: calibration.png
 
    Calibration from enable to done at tt, transistors with mismatch sample 1: vout about vcm and
-   the trim code (PLOT_RUN).
+   the trim code (the ``make test`` run above).
 
 .. figure:: offset.png
 
    Output offset before and after calibration: the model over 1000 samples at each corner, and
-   the transistors' calibrate samples (PLOT_RUN).
+   the transistors' calibrate samples (the ``make test`` run above).
 
 .. figure:: loop_layout.png
 

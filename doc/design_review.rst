@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. Each finding below was shown with a failing case worked by hand. The table gives the fix
-that the design carries and the test or run that covers it. Finding 13, and the cases whose
-parts are not built yet, are listed as coming with those parts.
+that the design carries and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +55,9 @@ parts are not built yet, are listed as coming with those parts.
      - serious
      - The master clock stays digital, outside the analog solver. The phases share 12 edge
        ticks of 36; settling cut to 30 Fs periods; the co-simulation's output delay set so that
-       no analog step is cut back. Still over budget: about 70 CPU minutes a tone run at tt.
-     - tone runs at tt and fast timed in CI, recorded in the README; the slow run stops early
-       (doc/notes/corner-convergence.md), so its time is not known.
+       no analog step is cut back; the stopband row fitted over 218.5 us (finding 16). A tone
+       run takes 40 to 44 minutes at every corner, and the whole of CI 64 minutes on 8 cores.
+     - the runs of CI, timed in the README (section Speed); ``make speed``.
    * - 7
      - The lossless integrator's OTA was budgeted into 3 pF but holds up to 8.4 pF.
      - Phase margin falls to about 44 degrees.
@@ -102,7 +101,7 @@ parts are not built yet, are listed as coming with those parts.
      - moderate
      - The planted images fault leaves the padding capacitor of one output phase unconnected
        instead (finding 19).
-     - comes with the real-number model.
+     - ``[[fault]]`` ``tests/faults/pad_open.patch`` through the model (row 36).
    * - 14
      - No port tells the DAC or the next stage where the Fs period and the output slots begin.
      - A DAC that updates on the tick where the input switch opens is sampled between two codes;
@@ -116,8 +115,10 @@ parts are not built yet, are listed as coming with those parts.
      - The power row leaves out the controller, which exists only in co-simulation.
      - Analog at 640 uW passes while the chip draws 660 uW with 20 uW of logic.
      - moderate
-     - The routed controller's power at 1.2 V and 13.824 MHz is to be added to ``power_uw``.
-     - not built yet: the controller flow comes later, and the row stays pending until then.
+     - The routed controller's power at 1.2 V and 13.824 MHz, with the activity of its
+       self-checking bench, is added to the analog supplies' power in ``power_uw``.
+     - tone bench ``power_uw`` (fails when the flow's power report is missing); ``make
+       controller-power``.
 
 Review of the revised plan
 --------------------------
@@ -163,7 +164,7 @@ findings below, each rechecked on the package.
      - Depending on the unit and the branch it leaves the images between 39.6 and 68.8 dB.
      - serious
      - The padding capacitor of one output phase left unconnected (31.5 to 34.4 dB at 25 fF).
-     - comes with the real-number model.
+     - ``[[fault]]`` ``tests/faults/pad_open.patch`` through the model (row 36).
 
 Review of the first cut
 -----------------------

@@ -21,7 +21,7 @@ The circuit is the optimum-implementation switched-capacitor IIR interpolator of
 
 ## Results
 
-Every figure below is from `signoff run` in `make test` on a clean clone of commit 7159a44, with reltol 1e-3, abstol 1e-11, xtrtol 7 and rshunt 1e12. The two-integrator loop is the drawn one, extracted for capacitance (`make layout`), in every bench that holds it; the other blocks are schematics (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them). The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V). The whole-interpolator benches run with the controller co-simulated in Icarus.
+Every figure below is from `signoff run` in `make test` on a clean clone of commit 6118f57, with reltol 1e-3, abstol 1e-11, xtrtol 7 and rshunt 1e12. The two-integrator loop is the drawn one, extracted for capacitance (`make layout`), in every bench that holds it; the other blocks are schematics (xschem leaf cells with junction areas and estimated wire loads, hand-written SPICE above them). The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 125 C, bcs passives, vddl 1.32 V). The whole-interpolator benches run with the controller co-simulated in Icarus.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -32,8 +32,8 @@ Every figure below is from `signoff run` in `make test` on a clean clone of comm
 | offset_calibrated | within 2 mV | -1.13 to +0.53 mV (5 of 5 samples) | -0.56 and -0.15 mV (2 of 5; samples 1, 3 and 5 stopped at enable, 2.1 us) | -0.87 to +0.53 mV (5 of 5) | calibrate, 5 mismatch samples |
 | offset_uncalibrated (printed) | none | -17.7 to +14.6 mV | -3.7 and +3.2 mV | -17.4 to +14.6 mV | calibrate |
 | calibration_time | at most 128 Fs clocks | 72.04 | 72.04 | 72.04 | calibrate, runs that finish |
-| power | at most 650 uW | no figure (analog part 484 uW) | | | tone |
-| loop_step_response | at most -46 dB | -55.6 dB | not run on the redrawn loop | not run on the redrawn loop | loop_step, extracted loop alone (tt from `signoff sim signoff/loop.toml loop_step`, commit d2fe8c4) |
+| power | at most 650 uW | 536.9 uW (analog 483.8, routed controller 53.1) | | | tone, extracted loop, with the controller flow's power report |
+| loop_step_response | at most -46 dB | -55.6 dB | -56.4 dB | -54.7 dB | loop_step, extracted loop alone (held open: its neighbours are not drawn) |
 | stability_integrator1 | at least 60 deg | 76.9 | 83.2 | 70.0 | stability |
 | stability_integrator2 | at least 60 deg | 81.8 | 94.8 | 71.0 | stability, real Y branches in hold |
 | stability_buffer | at least 60 deg | 74.7 | 78.9 | 66.9 | stability |
@@ -41,14 +41,16 @@ Every figure below is from `signoff run` in `make test` on a clean clone of comm
 | buffer_overlap_high | at least 1.9 V, slow | | 2.194 V | | overlap |
 | trim_span | at least 40 mV | 47.2 | 51.2 | 43.5 | trim |
 | noise_stretch (.noise estimate) | at most 100 uVrms | 139 | 124 | 160 | noise |
-| images, model_agreement | | no model yet | | | model |
+| images | at least 40 dB | 53.6 to 54.3 dB | 52.9 to 53.5 dB | 54.6 to 55.3 dB | model, the real-number model with capacitor mismatch, 10 samples at each corner |
+| model_agreement | within 0.1 dB | -0.020 dB | -0.019 dB | -0.037 dB | tone, the model's 1.92 kHz gain less the extracted transistors' |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic, the controller's bench around the model and its reset test in Icarus (no corner) |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 55.55 ns, 0.09 ns | | | flow, the stock OpenROAD flow at its slow and fast corners with a 5% derate (no corner) |
 
-The tone runs also give images 53.5, 52.4 and 54.8 dB below the tone at tt, slow and fast, and a sync period that spreads by at most 0.0007 tick. Of the project's own rows on the blocks (table.md of the run), the second integrator now meets its hold rows (0.05 and 0.07 mV at tt, at most 0.23 mV at fast) and the accumulator its linearity row (0.40, 0.37 and 0.36 mV), and every row is met but buffer_supply. The autoscip configuration ended SIGNOFF OPEN. The loop configuration ended SIGNOFF FAIL in that run, because its cell list lacked the node-size switch that the step bench's polyphase load now holds. Commit d2fe8c4 adds it. DRC, LVS, extraction and the planted fault passed.
+The transistor tone runs also give images 53.5, 52.4 and 54.8 dB below the tone at tt, slow and fast without mismatch, and a sync period that spreads by at most 0.0007 tick. Of the project's own rows on the blocks (table.md of the run), the second integrator meets its hold rows (0.05 and 0.07 mV at tt, at most 0.23 mV at fast) and the accumulator its linearity row (0.40, 0.37 and 0.36 mV), and every row is met but buffer_supply. The autoscip configuration ended SIGNOFF OPEN with its three planted faults caught (the buffer's Miller capacitor on the wrong node by the stability row, one padding capacitor open by the images row through the model, and a search from the LSB by the controller's bench); the loop configuration ended SIGNOFF OPEN with DRC, LVS, extraction and its planted fault passed. The model's longer records (THD against amplitude, the response from 100 Hz to 200 kHz, the offset yield over 1000 samples) are in doc/model-records.rst, from `make model-records`.
 
 What is not met, and why (each has its note in `doc/notes/` and its row in `signoff/pending`):
 
 - Calibrate samples 1, 3 and 5 at slow stop with "timestep too small" at enable (2.1 us), where Newton's solution turns NaN at an edge of the controller's outputs (slow-corner-nan.md). The start-up stops before enable are mended, because the node reset now stays closed until enable. Output edges from 100 ps to 5 ns only move the stops. Every run that finishes calibrates to within the row, all five at tt and at fast.
-- The power row needs the routed controller's power at 1.2 V and 13.824 MHz. In the tone bench the controller runs in co-simulation and draws nothing, so the bench prints `analog_power_uw` and gives `power_uw` only when the controller flow has written `build/controller/power_uw.txt`. That flow does not exist yet.
 - The buffer draws 52.8 uA at tt against its 45.5 uA share of the power budget, because its fold's top sources now carry more than both input tails (ota_buf-class-ab.md).
 - THD meets the row at every corner, but the whole tone run lies 4.7 to 7 dB above the sum of the blocks' shares, and the design target of -66 dBc is missed. Its HD2 comes from output phases 0 and 1 with the loop running, and its cause is not found (doc/thd-budget.rst).
 - At the ss_hot crossing the second integrator misses its hold rows, with 0.875 and 0.763 mV (doc/crossings.rst).
@@ -111,7 +113,7 @@ The benches take every input and output sample from the sync port alone, and the
 | `make logic` | the controller's bench around the model and its reset test in Icarus (about 20 s); writes `build/logic/activity.vcd` |
 | `make flow`, `make controller-power` | the controller through the stock OpenROAD flow at the slow and fast corners (about 3 minutes), then its power report at 1.2 V and 13.824 MHz with the bench's activity |
 | `make model-records` | the blocks at each corner, nominal and over ten mismatch samples, then the model's THD against amplitude, frequency response and offset yield over 1000 samples (about 3 minutes of block runs on eight cores, then about 11 minutes of model runs); results in `doc/model-records.rst` |
-| `make plots` | the datasheet's curves from `doc/records/` and a whole `make test` run (PLOT_RUN) |
+| `make plots` | the datasheet's curves from `doc/records/` and a whole `make test` run, whose folder PLOT_RUN names (build/signoff/autoscip by default) |
 | `make capacitors`, `make stimulus`, `make nominal` | regenerate the capacitor cells, the DAC staircases and the model's nominal parameters |
 
 Each whole-interpolator run writes `progress: N us simulated` to its log every four Fs periods: build/signoff/autoscip/spec/BENCH/CORNER/run.log, and tone.log in the same folder for the tone bench, which runs its deck from a command.
@@ -120,4 +122,4 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 ## Speed
 
-The whole of `make test` took 44 minutes of wall time on a clean clone of 7159a44 on 8 cores, 2562 s of it in the autoscip configuration's rows. The tone runs (609 us) took about 39 minutes each, the stopband runs (218.5 us, fitted) about 13 minutes, and the calibrate samples (205.5 us) about 12 minutes. `make speed` (tone deck cut to 24 us, tt) gave 3.24 s of CPU per simulated us and 674 time points per Fs period on the redrawn loop, with three other workers' runs on the machine. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md` and `doc/notes/whole-cell-rounding.md`.
+The whole of `make test` (`.ci/run` with an empty HOME) took 64 minutes of wall time on a clean clone of 6118f57 on 8 cores, 2849 s of it in the autoscip configuration's rows and 318 s in its planted faults, and 566 s in the loop configuration's rows. The tone runs (609 us, with the block simulations and the model first) took 40 to 44 minutes each, the stopband runs (218.5 us, fitted) about 14 minutes, and the calibrate samples (205.5 us) 12 to 14 minutes; each of the model bench's 30 samples took under a minute (its block simulations and the model), and the logic bench 9 s. `make speed` (tone deck cut to 24 us, tt) gave 3.24 s of CPU per simulated us and 674 time points per Fs period on the redrawn loop, with three other workers' runs on the machine. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md` and `doc/notes/whole-cell-rounding.md`.
