@@ -186,27 +186,9 @@ def figures(output, names):
     return found
 
 
-def compose(name, header, netlist, folder, lines=()):
-    path = os.path.join(DECKS, f"{name}.sp")
-    try:
-        with open(path) as handle:
-            text = handle.read().splitlines()
-    except OSError:
-        raise measure.RecordError(f"{path} is missing") from None
-    if not text:
-        raise measure.RecordError(f"{path} is empty")
-    out = [text[0], f".include {header}", f".include {netlist}", *lines]
-    for line in text[1:]:
-        match = deck.INCLUDE.match(line)
-        if match:
-            out += deck.expand(os.path.normpath(os.path.join(DECKS, match.group(1))), ROOT, folder)
-        else:
-            out.append(deck.control_line(line, ROOT, folder))
-    return "\n".join(out) + "\n"
-
-
 def simulate(name, header, netlist, folder, names, lines=()):
-    output = deck.run(compose(name, header, netlist, folder, lines), folder, f"blocks_{name}")
+    text = deck.compose(os.path.join(DECKS, f"{name}.sp"), ROOT, folder, header, netlist, lines)
+    output = deck.run(text, folder, f"blocks_{name}")
     try:
         return figures(output, names)
     except measure.RecordError as error:

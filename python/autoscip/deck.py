@@ -10,50 +10,46 @@ NETLIST_CELLS = ("loop.spice",)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
-def compose(deck_path, root, folder):
+def compose(deck_path, root, folder, header=None, netlist=None, lines=()):
     """A project deck made runnable outside signoff's deck runner, in a command bench's folder.
 
-    The kit models, options and corner come from $SIGNOFF_HEADER and the listed cells from
-    $SIGNOFF_NETLIST. The deck's own includes are given absolute paths, except those of cells
-    that the netlist holds, and the controller's co-simulation is copied into the folder.
+    The kit models, options and corner come from the header and the listed cells from the
+    netlist, by default $SIGNOFF_HEADER and $SIGNOFF_NETLIST; lines follow their includes. The
+    deck's own includes are inlined, except those of cells that the netlist holds, and the
+    controller's co-simulation is copied into the folder.
     """
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise measure.RecordError(f"{missing.args[0]} is not set; run this inside a command bench") from None
-    base = os.path.dirname(os.path.abspath(deck_path))
-    with open(deck_path) as handle:
-        lines = handle.read().splitlines()
-    if not lines:
+    if header is None or netlist is None:
+        try:
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        except KeyError as missing:
+            raise measure.RecordError(f"{missing.args[0]} is not set; run this inside a command bench") from None
+    text = read_lines(deck_path)
+    if not text:
         raise measure.RecordError(f"{deck_path} is empty")
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match:
-            target = os.path.normpath(os.path.join(base, match.group(1)))
-            if os.path.basename(target) in NETLIST_CELLS:
-                continue
-            out += expand(target, root, folder)
-            continue
-        out.append(control_line(line, root, folder))
+    out = [text[0], f".include {header}", f".include {netlist}", *lines]
+    out += inline(text[1:], os.path.dirname(os.path.abspath(deck_path)), root, folder)
     return "\n".join(out) + "\n"
 
 
-def expand(path, root, folder):
-    """An included file, inlined so that its own includes resolve from its own folder."""
-    base = os.path.dirname(path)
+def read_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError:
         raise measure.RecordError(f"{path} is missing") from None
+
+
+def inline(lines, base, root, folder):
+    """Lines with every include inlined, so that each file's own includes resolve from its own folder."""
     out = []
     for line in lines:
         match = INCLUDE.match(line)
-        if match:
-            out += expand(os.path.normpath(os.path.join(base, match.group(1))), root, folder)
-        else:
+        if not match:
             out.append(control_line(line, root, folder))
+            continue
+        target = os.path.normpath(os.path.join(base, match.group(1)))
+        if os.path.basename(target) not in NETLIST_CELLS:
+            out += inline(read_lines(target), os.path.dirname(target), root, folder)
     return out
 
 
