@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from autoscip import bench, design, measure  # noqa: E402
+from autoscip import bench, blocks, design, measure  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
@@ -125,16 +125,14 @@ def calibrate_figures(folder):
     parent = os.path.dirname(os.path.abspath(folder))
     before, after, stopped = [], [], []
     for sample in sorted(glob.glob(os.path.join(parent, "*_sample_*"))):
-        figures = {}
         try:
             with open(os.path.join(sample, "post.log")) as handle:
-                for line in handle:
-                    name, _, value = line.partition(" = ")
-                    figures[name.strip()] = value.strip()
-            before.append(float(figures["offset_before_mv"]))
-            after.append(float(figures["offset_after_mv"]))
-        except (OSError, KeyError, ValueError):
+                figures = blocks.figures(handle.read(), ("offset_before_mv", "offset_after_mv"))
+        except (OSError, measure.RecordError):
             stopped.append(os.path.basename(sample))
+            continue
+        before.append(figures["offset_before_mv"])
+        after.append(figures["offset_after_mv"])
     return np.array(before), np.array(after), stopped
 
 
