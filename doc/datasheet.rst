@@ -202,13 +202,15 @@ and fast corners, and typical is tt.
      - +14.6
      - mV
      - calibrate bench, transistors with mismatch, 5 samples at tt and fast (slow: 2 samples ran)
-   * - Output offset after calibration
+   * - Output offset after calibration, mean of the three output slots with vin at vcm, at the
+       temperature and supply of the calibration
      - -1.13
      -
      - +0.53
      - mV
      - calibrate bench, the same samples
-   * - Output offset after calibration, sigma
+   * - Output offset after calibration, sigma of the same three-slot mean, at the temperature
+       and supply of the calibration
      - 0.49
      - 0.51
      - 0.68
@@ -322,7 +324,10 @@ Reading vout at 3Fs
    (ticks 23, 35 and 47 after sync, counted on from the same sync for slot 2). Between slots vout
    returns to vcm plus the trimmed offset for two ticks, so a sample taken in a reset window
    reads zero, not the signal. The three output slots of one Fs period are the samples of the
-   interpolated sequence in the order 0, 1, 2.
+   interpolated sequence in the order 0, 1, 2. The offset search compares output slot 0 alone,
+   and slot 2 sits above slots 0 and 1. A single slot can therefore lie further from vcm than
+   the offset row gives, and at fast slot 2 alone can exceed 2 mV while the mean of the three
+   slots meets the row.
 
 Start-up sequence
    Hold rst_n low until vdd, vddl, ibias and clk are up, then release it. While en is low the
@@ -339,5 +344,6 @@ Trimming in test with cal_skip
    stored code: at enable the controller holds the preset code, skips the wait and the search,
    and raises done after the 2 reset periods. The half-LSB cell stays off with cal_skip, so the
    output with a stored code lies half an LSB (about 0.75 mV) below the output that the search
-   left with the same code. The residual then lies between -1 and 0 LSB, inside the 2 mV row for
-   an LSB of up to 2 mV.
+   left with the same code. The residual lies between -1 and 0 LSB at the temperature and supply
+   at which the code was found. With the code held, the offset moves with temperature, and a
+   code found at room temperature can leave the 2 mV row when the part is hot.

@@ -353,3 +353,9 @@ and ran short testbenches at tt and slow. Each finding, its fix and the run that
      - None for the transistor benches, whose THD lies near -61 dBc. The model's records
        settle for 100 periods.
      - doc/model-records.rst.
+   * - 42
+     - The datasheet held a stored code inside the offset row at any temperature.
+     - A held code lets the offset move with temperature.
+     - moderate
+     - The offset rows give the three-slot mean at the calibration's temperature and supply.
+     - Datasheet text.

@@ -29,7 +29,7 @@ Every figure below is from `signoff run` in `make test` on a clean clone of comm
 | gain_1k92 | within 0.2 dB | +0.013 dB | +0.028 dB | +0.009 dB | tone, extracted loop |
 | thd | at most -60 dBc | -61.6 dBc | -61.5 dBc | -63.0 dBc | tone, extracted loop |
 | attenuation_76k8 | at least 25 dB | 29.9 dB | 29.9 dB | 29.9 dB | stopband, extracted loop |
-| offset_calibrated | within 2 mV | -1.13 to +0.53 mV (5 of 5 samples) | -0.56 and -0.15 mV (2 of 5; samples 1, 3 and 5 stopped at enable, 2.1 us) | -0.87 to +0.53 mV (5 of 5) | calibrate, 5 mismatch samples |
+| offset_calibrated (mean of the three output slots with vin at vcm, at the temperature and supply of the calibration) | within 2 mV | -1.13 to +0.53 mV (5 of 5 samples) | -0.56 and -0.15 mV (2 of 5; samples 1, 3 and 5 stopped at enable, 2.1 us) | -0.87 to +0.53 mV (5 of 5) | calibrate, 5 mismatch samples |
 | offset_uncalibrated (printed) | none | -17.7 to +14.6 mV | -3.7 and +3.2 mV | -17.4 to +14.6 mV | calibrate |
 | calibration_time | at most 128 Fs clocks | 72.04 | 72.04 | 72.04 | calibrate, runs that finish |
 | power | at most 650 uW | 536.9 uW (analog 483.8, routed controller 53.1) | | | tone, extracted loop, with the controller flow's power report |
