@@ -355,7 +355,7 @@ and ran short testbenches at tt and slow. Each finding, its fix and the run that
      - doc/model-records.rst.
    * - 42
      - The datasheet held a stored code inside the offset row at any temperature.
-     - A held code lets the offset move with temperature.
+     - A held code's offset moves with temperature.
      - moderate
      - The offset rows give the three-slot mean at the calibration's temperature and supply.
-     - Datasheet text.
+     - No bench covers it.
