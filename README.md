@@ -122,4 +122,4 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 ## Speed
 
-The whole of `make test` (`.ci/run` with an empty HOME) took 64 minutes of wall time on a clean clone of 6118f57 on 8 cores, 2849 s of it in the autoscip configuration's rows and 318 s in its planted faults, and 566 s in the loop configuration's rows. The tone runs (609 us, with the block simulations and the model first) took 40 to 44 minutes each, the stopband runs (218.5 us, fitted) about 14 minutes, and the calibrate samples (205.5 us) 12 to 14 minutes; each of the model bench's 30 samples took under a minute (its block simulations and the model), and the logic bench 9 s. `make speed` (tone deck cut to 24 us, tt) gave 3.24 s of CPU per simulated us and 674 time points per Fs period on the redrawn loop, with three other workers' runs on the machine. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md` and `doc/notes/whole-cell-rounding.md`.
+The whole of `make test` (`.ci/run` with an empty HOME) took 64 minutes of wall time on a clean clone of 6118f57 on 8 cores, 2849 s of it in the autoscip configuration's rows and 318 s in its planted faults, and 566 s in the loop configuration's rows. `.ci/run` on a clean clone of edb8d85 took 57 minutes (3445 s) on 8 cores, 2528 s of it in the autoscip configuration's rows, 284 s in its planted faults and 507 s in the loop configuration's rows. The tone runs (609 us, with the block simulations and the model first) took 40 to 44 minutes each, the stopband runs (218.5 us, fitted) about 14 minutes, and the calibrate samples (205.5 us) 12 to 14 minutes; each of the model bench's 30 samples took under a minute (its block simulations and the model), and the logic bench 9 s. `make speed` (tone deck cut to 24 us, tt) gave 3.24 s of CPU per simulated us and 674 time points per Fs period on the redrawn loop, with three other workers' runs on the machine. What was cut, what was tried and rejected, and the figures behind each are in `doc/notes/simulation-speed.md` and `doc/notes/whole-cell-rounding.md`.
